@@ -1,0 +1,44 @@
+"""Reading the `name = value` lines that the benches print."""
+
+import re
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class RunLogError(ValueError):
+    pass
+
+
+def read_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            values[name] = float(word)
+        except ValueError:
+            continue
+    return values
+
+
+def series(values, prefix, count):
+    """Values prefix_1 .. prefix_count, in order; every one must be there."""
+    out = []
+    for index in range(1, count + 1):
+        name = f"{prefix}_{index}"
+        if name not in values:
+            raise RunLogError(f"{name} missing from the run log")
+        out.append(values[name])
+    return out
+
+
+def codes(values, prefix, count, top):
+    """Output codes; a code that is not a whole number in 0..top is garbled."""
+    out = []
+    for index, value in enumerate(series(values, prefix, count), start=1):
+        if value != int(value) or not 0 <= value <= top:
+            raise RunLogError(f"{prefix}_{index} = {value} is not a code in 0..{top}")
+        out.append(int(value))
+    return out
