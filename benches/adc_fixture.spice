@@ -5,9 +5,9 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
 
-* the default reltol of 1e-3 leaves millivolt errors on the floating top plates,
-* about one LSB there, and scattered codes by up to 5 LSB
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+* the floating top plates need tight tolerances: reltol 1e-3 scattered codes by up to
+* 5 LSB and 1e-4 still moved two of the eight dc codes by one
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .param tclk=714.2857n
 .param frame={14*tclk}

@@ -2,8 +2,9 @@ lepdithersar extended step, two inputs 3/8 LSB apart in both modes
 .include adc_fixture.spice
 
 * frame 0 settles, frames 1 and 2 are native, frames 3 to 6 and 7 to 10 extended
-.param vd_low=0.25
-.param vd_high={0.25 + 0.375*2*1.2/1024}
+* 0.25 V lies exactly on a code edge (512 + 420 vd = 617), so the low input sits 1/16 LSB above it
+.param vd_low={0.25 + 0.0625/420}
+.param vd_high={vd_low + 0.375*2*1.2/1024}
 vdiff vd_src 0 pwl(0 {vd_low} {20*tclk} {vd_low} {20*tclk+20n} {vd_high}
 + {34*tclk} {vd_high} {34*tclk+20n} {vd_low} {90*tclk} {vd_low} {90*tclk+20n} {vd_high})
 vmode mode_src 0 pwl(0 0 {36*tclk} 0 {36*tclk+1n} {vdd})

@@ -3,11 +3,12 @@ lepdithersar supply ripple, eight mid-scale inputs quiet and under two ripple ph
 
 * eight inputs 1/8 LSB apart, one a frame from frame 1, repeated every eight frames
 .param step={2*1.2/1024/8}
-vdiff vd_src 0 pwl(0 {-3.5*step} {20*tclk} {-3.5*step} {20*tclk+20n} {-2.5*step}
-+ {34*tclk} {-2.5*step} {34*tclk+20n} {-1.5*step} {48*tclk} {-1.5*step} {48*tclk+20n} {-0.5*step}
-+ {62*tclk} {-0.5*step} {62*tclk+20n} {0.5*step} {76*tclk} {0.5*step} {76*tclk+20n} {1.5*step}
-+ {90*tclk} {1.5*step} {90*tclk+20n} {2.5*step} {104*tclk} {2.5*step} {104*tclk+20n} {3.5*step}
-+ {118*tclk} {3.5*step} {118*tclk+20n} {-3.5*step}) r={6*tclk+20n}
+vdiff vd_src 0 pwl(0 {-3.5*step} {6*tclk} {-3.5*step} {20*tclk-20n} {-3.5*step}
++ {20*tclk} {-2.5*step} {34*tclk-20n} {-2.5*step} {34*tclk} {-1.5*step}
++ {48*tclk-20n} {-1.5*step} {48*tclk} {-0.5*step} {62*tclk-20n} {-0.5*step}
++ {62*tclk} {0.5*step} {76*tclk-20n} {0.5*step} {76*tclk} {1.5*step} {90*tclk-20n} {1.5*step}
++ {90*tclk} {2.5*step} {104*tclk-20n} {2.5*step} {104*tclk} {3.5*step}
++ {118*tclk-20n} {3.5*step} {118*tclk} {-3.5*step}) r={6*tclk}
 vmode mode_src 0 0
 
 * 50 mV square ripple at clk/7 on vdda and vddd, two frames a period, so every frame sees one phase
