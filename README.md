@@ -42,14 +42,38 @@ The analog blocks are hand-written SPICE on the kit's devices, the conversion lo
 | code[12:0] | out | offset binary, rising with vinp - vinn; the native code is in code[9:0] |
 | done | out | high for one clock each time a result is registered |
 
-The ideal transfer is code10 = floor(512 + vd/LSB) with LSB = vref/420 = 2.857 mV... see doc/datasheet notes below.
+The ideal transfer is code10 = floor(512 + vd/LSB) and code13 = floor(4096 + 8 vd/LSB), clipped, with vd = vinp - vinn and LSB = vref/504 = 2.381 mV.
+The LSB is 1.6 % larger than 2 vref/1024 because the input is sampled on 126 of the DAC's 127.875 units, and the range is -1.219 V to +1.217 V.
+There is no trim, so offset and gain are reported raw and the code errors are taken after an endpoint fit.
+
+A frame is 14 clocks (10 us): three clocks of track, ten decisions on the falling clock edges, and one clock in which the result is registered.
+In extended mode the first frame gives the native code N0, and three more frames on the same held sample apply dither shifts of 1/2, 1/4 and 1/8 LSB by a binary search, which gives code13 = 8 N0 + 4 b2 + 2 b3 + b4.
+A shift raises the DAC side of the comparison, so a pass keeps its shift when its code does not fall below N0, and near negative full scale code13 saturates at 7.
 
 ## Results
 
 Every figure is from the schematic (transistor level, no layout yet), made by the command named in its row.
 
-| Figure | Value | Limit | Run |
+| Figure | tt | Limit | Run |
 |---|---|---|---|
+| dc_codes.max_error_lsb, eight inputs from -1.19 V to +1.19 V | 0.71 LSB | 1.5 LSB | dc_codes deck with reltol 1e-5, `signoff sim`, tt |
+| dc_codes.offset_lsb, raw | 0.0 LSB | reported | same run |
+| dc_codes.gain_error_pct, raw, against 2 vref/1024 | -1.62 % | reported | same run |
+| dc_codes.full_scale_v | 1.217 V | 1.2 V or more | same run |
+| extended_step.code_step, inputs 3/8 LSB apart | 3 | 2 to 4 | `signoff sim signoff/lepdithersar.toml extended_step --corner tt` |
+| extended_step.mode_agreement_lsb | 0 LSB | 1 LSB | same run |
+| dither_weights.half_ratio, quarter_ratio, eighth_ratio | 1.000, 1.000, 1.000 | 0.65 to 1.35 | `signoff sim signoff/lepdithersar.toml dither_weights --corner tt` |
+| dither_weights.lsb_section_ratio | 1.000 | 0.99 to 1.01 | same run |
+| dither_weights.settle_ns, b9 step to 1/16 LSB | 16.4 ns | 300 ns | same run |
+| power.analog_power_uw, vdda and vref | 1.19 uW | 8 uW | `signoff sim signoff/lepdithersar.toml power --corner tt`, before the bit-3 change |
+| comparator_noise.input_noise_uv, an estimate from .noise | 84 uV | 150 uV (stretch) | `signoff sim signoff/lepdithersar.toml comparator_noise --corner tt` |
+| comparator_delay.decision_ns, 20 uV input | 12.1 ns | 50 ns | `signoff sim signoff/lepdithersar.toml comparator_delay --corner tt` |
+| sampler_switch.ron_max_ohm | 32 ohm | 300 ohm | `signoff sim signoff/lepdithersar.toml sampler_switch --corner tt` |
+
+The figures at ss_cold and ff_hot, and the mismatch samples of the dither rows, come from `signoff run signoff/lepdithersar.toml`, which leaves them in build/signoff/lepdithersar/spec/table.md.
+The rows not met, and the parts not built yet (the drawn DAC, the Python model, the logic bench and the flow), are listed in signoff/pending.
+
+One converter frame takes about 80 s of ngspice at tt with reltol 1e-5 (extended_step, 11.3 frames, took 940 s).
 
 ## Use
 
