@@ -18,8 +18,8 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - With the LSB-section node sampled at the input, a +1.05 V input drives lsb_n to -0.65 V and lsb_p to 2.45 V, so junctions forward-bias and a thin-oxide device sees 2.45 V.
      - serious
      - lsb_p is reset to vssa and lsb_n to vref during track, and the LSB-section bits only rise on the p side and only fall on the n side.
-     - dc_codes prints lsb_min_v and lsb_max_v at every corner.
-       The bridge couples top-plate movement into lsb_x (1/65 of it), so the figures reach a few tens of millivolts beyond the rails, far from junction turn-on.
+     - dc_codes prints lsb_min_v and lsb_max_v at every corner, held by the project rows lsb_node_low (-0.1 V) and lsb_node_high (1.3 V).
+       The bridge couples 1/65 of the top-plate swing into lsb_x, so the sign-off run read -0.083 V and 1.223 V at worst, far from junction turn-on.
    * - 2
      - Top-plate sampling converts only plus or minus g vref, so a -0.5 dBFS model sine clipped at g = 0.94.
      - serious
@@ -35,7 +35,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - A 3 % parasitic on lsb_x makes the LSB section 2.9 % light, so codes at D[2:0] = 111 are 1.24 LSB wide and extended_step can read a step of 1.
      - serious
      - The bridge is 1 + Cp/63 units, sized from the estimated lsb_x load.
-     - dither_weights prints lsb_section_ratio, and extended_step runs at every corner (function_corners).
+     - dither_weights prints lsb_section_ratio, held within 1 % by the project row lsb_section_weight, and extended_step runs at every corner (function_corners).
    * - 5
      - done defined as a code change gives one pulse for a DC input.
      - minor
@@ -45,7 +45,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - The vref pull-ups have only 1.2 V of gate drive, with 0.25 V of overdrive at ss_cold.
      - minor
      - pfet_01v8_lvt pull-ups sized for settling at ss_cold.
-     - dither_weights prints settle_ns at every corner.
+     - dither_weights prints settle_ns at every corner, held under 300 ns by the project row dac_settling (43 ns at worst).
    * - 7
      - A frame is exactly two ripple periods, so one arbitrary phase repeats in every frame.
      - minor
@@ -62,4 +62,4 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious
      - The input is sampled on the bottom plates of bits 9 to 4 (126 of 127.875 units) while the top plates are held at vref.
        The range is plus or minus vref 127.875/126 = 1.218 V at any top-plate gain.
-     - dc_codes runs from -1.19 V to +1.19 V, and the project row input_range holds full_scale_v at 1.2 V or more at every corner.
+     - dc_codes runs from -1.19 V to +1.19 V, and the project row input_range holds full_scale_v at 1.2 V or more at every corner (1.215 V at worst in the sign-off run).

@@ -2,7 +2,7 @@
 
 lepdithersar is a differential 10-bit, 100 kS/s successive-approximation ADC on SKY130 for the housekeeping channel of a power-management chip.
 An extended mode adds three bits by a binary search over sub-LSB shifts of the capacitor DAC: one sample is held for four conversions, and the 13-bit code comes at 25 kS/s.
-The input is sampled on the bottom plates of the DAC's six largest bits while the top plates are held at the reference, so the converted range is plus or minus 1.218 V whatever the top-plate parasitics.
+The input is sampled on the bottom plates of the DAC's six largest bits while the top plates are held at the reference, so the converted range (-1.219 V to +1.217 V) does not depend on the top-plate parasitics.
 
 The analog blocks are hand-written SPICE on the kit's devices, the conversion logic is SystemVerilog run in every converter testbench through ngspice's d_cosim, and its outputs reach the analog blocks through sky130_fd_sc_hd buffers as transistors.
 
@@ -52,32 +52,41 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 ## Results
 
-Every figure is from the schematic (transistor level, no layout yet), made by the command named in its row.
+Every figure below comes from the schematic (transistor level, with estimated wire loads and no layout yet).
+All come from one run of `signoff run signoff/lepdithersar.toml` in a clean clone, which CI repeats on every landing.
+The dither rows hold 8 fixed-seed mismatch samples at each corner, and the worst sample is shown.
 
-| Figure | tt | Limit | Run |
-|---|---|---|---|
-| dc_codes.max_error_lsb, eight inputs from -1.19 V to +1.19 V | 0.71 LSB | 1.5 LSB | dc_codes deck with reltol 1e-5, `signoff sim`, tt |
-| dc_codes.offset_lsb, raw | 0.0 LSB | reported | same run |
-| dc_codes.gain_error_pct, raw, against 2 vref/1024 | -1.62 % | reported | same run |
-| dc_codes.full_scale_v | 1.217 V | 1.2 V or more | same run |
-| extended_step.code_step, inputs 3/8 LSB apart | 3 | 2 to 4 | `signoff sim signoff/lepdithersar.toml extended_step --corner tt` |
-| extended_step.mode_agreement_lsb | 0 LSB | 1 LSB | same run |
-| dither_weights.half_ratio, quarter_ratio, eighth_ratio | 1.000, 1.000, 1.000 | 0.65 to 1.35 | `signoff sim signoff/lepdithersar.toml dither_weights --corner tt` |
-| dither_weights.lsb_section_ratio | 1.000 | 0.99 to 1.01 | same run |
-| dither_weights.settle_ns, b9 step to 1/16 LSB | 16.4 ns | 300 ns | same run |
-| power.analog_power_uw, vdda and vref | 1.19 uW | 8 uW | `signoff sim signoff/lepdithersar.toml power --corner tt`, before the bit-3 change |
-| comparator_noise.input_noise_uv, an estimate from .noise | 84 uV | 150 uV (stretch) | `signoff sim signoff/lepdithersar.toml comparator_noise --corner tt` |
-| comparator_delay.decision_ns, 20 uV input | 12.1 ns | 50 ns | `signoff sim signoff/lepdithersar.toml comparator_delay --corner tt` |
-| sampler_switch.ron_max_ohm | 32 ohm | 300 ohm | `signoff sim signoff/lepdithersar.toml sampler_switch --corner tt` |
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| dc_codes.max_error_lsb, eight inputs from -1.19 V to +1.19 V | 0.71 | 0.71 | 0.00 | 1.5 LSB |
+| dc_codes.offset_lsb, raw | 0.0 | 0.0 | 0.0 | reported |
+| dc_codes.gain_error_pct, raw, against 2 vref/1024 | -1.62 | -1.62 | -1.42 | reported |
+| dc_codes.full_scale_v | 1.217 | 1.217 | 1.215 | 1.2 V or more |
+| dc_codes.lsb_min_v, lsb_max_v | -0.068, 1.222 | -0.083, 1.223 | -0.045, 1.220 | -0.1 V, 1.3 V |
+| extended_step.code_step, inputs 3/8 LSB apart | 3 | 3 | 3 | 2 to 4 |
+| extended_step.mode_agreement_lsb | 0 | 0 | 0 | 1 LSB |
+| supply_ripple.mean_shift_lsb, worse of two phases | 0 | 0 | 0 | 0.5 LSB |
+| dither_weights.half_ratio, quarter_ratio, eighth_ratio | 0.997 to 1.002 over all corners and samples | | | 0.65 to 1.35 |
+| dither_weights.lsb_section_ratio | 0.998 to 1.002 over all corners | | | 0.99 to 1.01 |
+| dither_weights.settle_ns, b9 step to 1/16 LSB | 16.4 | 24.6 | 43.3 | 300 ns |
+| power.analog_power_uw, vdda and vref | 2.19 | | | 8 uW |
+| comparator_noise.input_noise_uv, an estimate from .noise | 84 | 59 | 127 | 150 uV (stretch) |
+| comparator_delay.decision_ns, 20 uV input | 12.1 | 17.1 | 9.2 | 50 ns |
+| comparator_delay.input_cap_ff | 27.8 | 27.5 | 28.0 | 30 fF |
+| sampler_switch.ron_max_ohm | 32 | 34 | 38 | 300 ohm |
+| sampler_switch.max_stress_v | 1.84 | 1.66 | 2.02 | 1.98 V (missed) |
+| nonoverlap_timing, smallest phase gap | 12.2 | 18.0 | 9.2 | 2 ns |
 
-The figures at ss_cold and ff_hot, and the mismatch samples of the dither rows, come from `signoff run signoff/lepdithersar.toml`, which leaves them in build/signoff/lepdithersar/spec/table.md.
+The mid-scale inputs of supply_ripple sit at least 1/16 LSB from the 511 to 512 edge, so a smaller shift changes no code, and no code changed.
 The rows not met, and the parts not built yet (the drawn DAC, the Python model, the logic bench and the flow), are listed in signoff/pending.
 
-One converter frame takes about 80 s of ngspice at tt with reltol 1e-5 (extended_step, 11.3 frames, took 940 s).
+A whole run of CI took 68 minutes on 8 cores, most of it in supply_ripple (25.5 frames, 58 minutes at each corner).
+One converter frame (10 us) takes about 100 s of ngspice at tt with reltol 1e-5, taken as the difference between runs of 2.1 and 1.1 frames (228 s and 126 s, run side by side).
+With eight runs sharing the machine in CI a frame takes 90 s to 140 s.
 
 ## Use
 
-The converter at typical, one DC-code run and one extended-mode run:
+The converter at typical, one DC-code run and one extended-mode run (about 25 minutes):
 
     make typical
 
@@ -85,6 +94,7 @@ The tests of the measurement code, which CI runs:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on these machines, besides ngspice with XSPICE and Icarus Verilog.
+The project needs `signoff`, the sign-off command installed with the design tools, besides ngspice with XSPICE and Icarus Verilog 13.
 `signoff run signoff/lepdithersar.toml` runs every bench at the corners of the specification and holds each figure to its limit.
-Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item still failing is listed in signoff/pending.
+Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every item still failing is listed in signoff/pending.
