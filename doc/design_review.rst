@@ -19,7 +19,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious
      - lsb_p is reset to vssa and lsb_n to vref during track, and the LSB-section bits only rise on the p side and only fall on the n side.
      - dc_codes prints lsb_min_v and lsb_max_v at every corner, held by the project rows lsb_node_low (-0.1 V) and lsb_node_high (1.3 V).
-       The bridge couples 1/65 of the top-plate swing into lsb_x, so the sign-off run read -0.083 V and 1.223 V at worst, far from junction turn-on.
+       The bridge couples 1/65 of the top-plate swing into lsb_x, so the sign-off run read -0.083 V and 1.223 V at worst on the schematic, far from junction turn-on.
    * - 2
      - Top-plate sampling converts only plus or minus g vref, so a -0.5 dBFS model sine clipped at g = 0.94.
      - serious
@@ -60,6 +60,6 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - Top-plate sampling clips inputs from +-1.15 V to +-1.2 V. At +1.2 V the ideal code is 1045 against 1023, all inputs above 1.152 V read 1023, and an endpoint fit leaves about 19 LSB at +-1.05 V.
        Every bench stopped inside the smaller range, so no row saw it.
      - serious
-     - The input is sampled on the bottom plates of bits 9 to 4 (126 of 127.875 units) while the top plates are held at vref.
-       The range is plus or minus vref 127.875/126 = 1.218 V at any top-plate gain.
-     - dc_codes runs from -1.19 V to +1.19 V, and the project row input_range holds full_scale_v at 1.2 V or more at every corner (1.215 V at worst in the sign-off run).
+     - The input is sampled on the bottom plates of bits 9 to 4 (126 of 127.875 units) while the top plates are held at vref, and bit 3 tracks in the state opposite to D = 512 so that the transition from 511 to 512 lies at vd = 0.
+       The range is -1.219 V to +1.217 V at any top-plate gain.
+     - dc_codes runs from -1.19 V to +1.19 V, and the project row input_range holds full_scale_v at 1.2 V or more at every corner (1.215 V at worst in the sign-off run, on the schematic).
