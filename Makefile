@@ -1,9 +1,10 @@
 SIGNOFF_CONFIG := signoff/lepdithersar.toml
 CORNER ?= tt
+PYTHON ?= python3
 
-.PHONY: all rtl test typical signoff clean
+.PHONY: all rtl layout python test typical signoff mismatch crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_logic.vvp
 
@@ -11,15 +12,39 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-test:
-	python3 -m pytest -q tests
+layout: build/layout/dac.gds
 
-typical: rtl
-	signoff sim $(SIGNOFF_CONFIG) dc_codes --corner $(CORNER)
-	signoff sim $(SIGNOFF_CONFIG) extended_step --corner $(CORNER)
+cells/dac.spice: cells/dac.py
+	$(PYTHON) cells/dac.py
 
-signoff: rtl
+build/layout/dac.gds: layout/dac.py cells/dac.spice | python
+	$(PYTHON) layout/dac.py
+
+# packages of the tests, the layout script and the plots
+python: build/python.stamp
+
+build/python.stamp:
+	mkdir -p build
+	$(PYTHON) -m pip install -q pytest gdstk
+	touch $@
+
+test: python
+	$(PYTHON) -m pytest -q tests
+
+# one dc-code run and one extended-mode run, results in build/typical/spec
+typical: all
+	signoff sim $(SIGNOFF_CONFIG) dc_codes extended_step --corner $(CORNER) -j 2 --out build/typical
+
+signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+
+# comparator offset and supply ripple over fixed-seed mismatch, results in build/mismatch/spec
+mismatch: all
+	signoff sim studies/mismatch.toml comparator_delay supply_ripple --corner tt -j 2 --out build/mismatch
+
+# block benches once at the crossings outside the sign-off corners, results in build/crossings/spec
+crossings: layout
+	signoff run crossings/crossings.toml -j 3 --out build/crossings
 
 clean:
 	rm -rf build

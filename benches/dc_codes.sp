@@ -3,9 +3,11 @@ lepdithersar dc codes, native mode, eight inputs across the range
 
 * frame 0 settles the converter, frames 1 to 8 convert the inputs
 * each new input is applied in the previous frame, after its sample
-vdiff vd_src 0 pwl(0 -1.19 {20*tclk} -1.19 {20*tclk+20n} -0.85 {34*tclk} -0.85 {34*tclk+20n} -0.51
-+ {48*tclk} -0.51 {48*tclk+20n} -0.17 {62*tclk} -0.17 {62*tclk+20n} 0.17 {76*tclk} 0.17
-+ {76*tclk+20n} 0.51 {90*tclk} 0.51 {90*tclk+20n} 0.85 {104*tclk} 0.85 {104*tclk+20n} 1.19)
+* the inputs sit at the centres of codes 12 + 143 k, (code - 511.5) vref/504, away from every edge
+vdiff vd_src 0 pwl(0 -1.189286 {20*tclk} -1.189286 {20*tclk+20n} -0.848810
++ {34*tclk} -0.848810 {34*tclk+20n} -0.508333 {48*tclk} -0.508333 {48*tclk+20n} -0.167857
++ {62*tclk} -0.167857 {62*tclk+20n} 0.172619 {76*tclk} 0.172619 {76*tclk+20n} 0.513095
++ {90*tclk} 0.513095 {90*tclk+20n} 0.853571 {104*tclk} 0.853571 {104*tclk+20n} 1.194048)
 vmode mode_src 0 0
 vripple ripple 0 0
 
@@ -13,7 +15,6 @@ vripple ripple 0 0
 set num_threads=1
 save v(code) v(vd_src) v(xadc.xdac.lsb_p) v(xadc.xdac.lsb_n)
 tran 2n 95.7u 0 20n
-let period = 714.2857e-9
 let k = 1
 while k <= 8
   let t_sample = (14*k + 4)*period

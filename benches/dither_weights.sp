@@ -42,12 +42,20 @@ vphi_sb phi_sb_in 0 pwl(0 0 {tsample + 3n} 0 {tsample + 3n + tedge} {vdd})
 ven en_in 0 pwl(0 0 {ten} 0 {ten + tedge} {vdd})
 
 * code 512, then b0, each dither bit and b3 alone, then b9 off and on, then off for the hold
+* the hold takes every lsb-section bit high, which leaves lsb_p and lsb_n furthest from their
+* reset levels, so their reset switches leak most
 vb9 b9_in 0 pwl(0 {vdd} {ten + 11 * tw} {vdd} {ten + 11 * tw + tedge} 0 {ten + 13 * tw} 0 {ten + 13 * tw + tedge} {vdd}
 + {ten + 15 * tw} {vdd} {ten + 15 * tw + tedge} 0)
-vb0 b0_in 0 pwl(0 0 {ten + tw} 0 {ten + tw + tedge} {vdd} {ten + 2 * tw} {vdd} {ten + 2 * tw + tedge} 0)
-vd2 d2_in 0 pwl(0 0 {ten + 3 * tw} 0 {ten + 3 * tw + tedge} {vdd} {ten + 4 * tw} {vdd} {ten + 4 * tw + tedge} 0)
-vd1 d1_in 0 pwl(0 0 {ten + 5 * tw} 0 {ten + 5 * tw + tedge} {vdd} {ten + 6 * tw} {vdd} {ten + 6 * tw + tedge} 0)
-vd0 d0_in 0 pwl(0 0 {ten + 7 * tw} 0 {ten + 7 * tw + tedge} {vdd} {ten + 8 * tw} {vdd} {ten + 8 * tw + tedge} 0)
+vb0 b0_in 0 pwl(0 0 {ten + tw} 0 {ten + tw + tedge} {vdd} {ten + 2 * tw} {vdd} {ten + 2 * tw + tedge} 0
++ {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
+vd2 d2_in 0 pwl(0 0 {ten + 3 * tw} 0 {ten + 3 * tw + tedge} {vdd} {ten + 4 * tw} {vdd} {ten + 4 * tw + tedge} 0
++ {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
+vd1 d1_in 0 pwl(0 0 {ten + 5 * tw} 0 {ten + 5 * tw + tedge} {vdd} {ten + 6 * tw} {vdd} {ten + 6 * tw + tedge} 0
++ {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
+vd0 d0_in 0 pwl(0 0 {ten + 7 * tw} 0 {ten + 7 * tw + tedge} {vdd} {ten + 8 * tw} {vdd} {ten + 8 * tw + tedge} 0
++ {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
+vb2 b2_in 0 pwl(0 0 {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
+vb1 b1_in 0 pwl(0 0 {ten + 15 * tw} 0 {ten + 15 * tw + tedge} {vdd})
 vb3 b3_in 0 pwl(0 0 {ten + 9 * tw} 0 {ten + 9 * tw + tedge} {vdd} {ten + 10 * tw} {vdd} {ten + 10 * tw + tedge} 0)
 
 * logic buffers
@@ -63,15 +71,23 @@ xbuf_b6 vssd vssd vssd vddd vddd b6 sky130_fd_sc_hd__buf_2
 xbuf_b5 vssd vssd vssd vddd vddd b5 sky130_fd_sc_hd__buf_2
 xbuf_b4 vssd vssd vssd vddd vddd b4 sky130_fd_sc_hd__buf_2
 xbuf_b3 b3_in vssd vssd vddd vddd b3 sky130_fd_sc_hd__buf_2
-xbuf_b2 vssd vssd vssd vddd vddd b2 sky130_fd_sc_hd__buf_2
-xbuf_b1 vssd vssd vssd vddd vddd b1 sky130_fd_sc_hd__buf_2
+xbuf_b2 b2_in vssd vssd vddd vddd b2 sky130_fd_sc_hd__buf_2
+xbuf_b1 b1_in vssd vssd vddd vddd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 b0_in vssd vssd vddd vddd b0 sky130_fd_sc_hd__buf_2
 xbuf_d2 d2_in vssd vssd vddd vddd d2 sky130_fd_sc_hd__buf_2
 xbuf_d1 d1_in vssd vssd vddd vddd d1 sky130_fd_sc_hd__buf_2
 xbuf_d0 d0_in vssd vssd vddd vddd d0 sky130_fd_sc_hd__buf_2
 
 xdac top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bn9 bn8 bn7 bn6 bn5 bn4
-+ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0 phi_t phi_tb en vref vdda vssa dac
++ up_p9 down_p9 up_n9 down_n9 up_p8 down_p8 up_n8 down_n8 up_p7 down_p7 up_n7 down_n7
++ up_p6 down_p6 up_n6 down_n6 up_p5 down_p5 up_n5 down_n5 up_p4 down_p4 up_n4 down_n4
++ level_p3 level_n3 b2_inv b2_buf b1_inv b1_buf b0_inv b0_buf d2_inv d2_buf d1_inv d1_buf d0_inv d0_buf
++ phi_t phi_tb vref vdda vssa dac
+xdac_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0 en
++ up_p9 down_p9 up_n9 down_n9 up_p8 down_p8 up_n8 down_n8 up_p7 down_p7 up_n7 down_n7
++ up_p6 down_p6 up_n6 down_n6 up_p5 down_p5 up_n5 down_n5 up_p4 down_p4 up_n4 down_n4
++ level_p3 level_n3 b2_inv b2_buf b1_inv b1_buf b0_inv b0_buf d2_inv d2_buf d1_inv d1_buf d0_inv d0_buf
++ vdda vssa dac_logic
 
 * next stages: the comparator, idle in reset, and the two samplers
 xclk_idle vssd vssd vssd vddd vddd clk_idle sky130_fd_sc_hd__buf_2
@@ -80,8 +96,10 @@ xcomp_load comp vssd vssd vddd vddd comp_b sky130_fd_sc_hd__inv_1
 xsample_p vinp bp9 bp8 bp7 bp6 bp5 bp4 phi_s phi_sb vdda vssa sampler
 xsample_n vinn bn9 bn8 bn7 bn6 bn5 bn4 phi_s phi_sb vdda vssa sampler
 
-* a 1/8 lsb step is about 0.28 mV, so the tolerances sit well below it
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18
+* a 1/8 lsb step is about 0.28 mV, so the tolerances sit well below it. the sparse solver
+* stopped on a too small timestep at the b9 edge of one ss_cold sample, and klu gives the same
+* ratios and settling there.
+.options klu reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18
 
 .control
 set num_threads=1
@@ -145,11 +163,12 @@ if lsb_max_n gt lsb_max_v
   let lsb_max_v = lsb_max_n
 end
 
-* differential droop over a 40 us hold at code 0, with top_n near 1.5 V where the reset
-* switch is least off
+* differential drift over a 40 us hold, as long as the three dither passes, with top_n near
+* 1.5 V where its reset switch is least off and the lsb nodes far from their resets
 let inside = (time ge ten + 16 * tw - 60e-9) and (time le ten + 16 * tw - 5e-9)
 let last = length(vdiff) - 1
 let droop_uv = (vdiff[last] - mean(vdiff * inside) / mean(inside)) * 1e6
+let hold_drift_lsb = abs(droop_uv * 1e-6 / step_b0)
 
 * a missing step or toggle leaves the figures out, so the rows fail
 if step_b0 le 0 or step_b3 le 0 or settle le 0
@@ -164,6 +183,7 @@ else
   echo lsb_min_v = $&lsb_min_v
   echo lsb_max_v = $&lsb_max_v
   echo droop_uv = $&droop_uv
+  echo hold_drift_lsb = $&hold_drift_lsb
 end
 .endc
 

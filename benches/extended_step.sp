@@ -14,7 +14,6 @@ vripple ripple 0 0
 set num_threads=1
 save v(code) v(vd_src)
 tran 2n 115.8u
-let period = 714.2857e-9
 let native_1 = -1
 let native_2 = -1
 let extended_1 = -1

@@ -9,7 +9,6 @@ vripple ripple 0 0
 set num_threads=1
 save i(vdda) i(vref) v(vdda_pin) v(vref_src)
 tran 2n 41u
-let period = 714.2857e-9
 * frames 1 to 3, after the first frame after reset
 let t_start = period*15
 let t_stop = period*57

@@ -1,6 +1,7 @@
 sampler switch: on-resistance, terminal stress, tracking, hold and power
 
 .include ../cells/sampler.spice
+.include ../cells/nonoverlap.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * frame timing, 1.4 MHz clock, three clocks of track in a fourteen-clock frame
@@ -14,6 +15,9 @@ sampler switch: on-resistance, terminal stress, tracking, hold and power
 .param t5 = {t4 + frame}
 .param ramp = 100n
 .param gap = 5n
+* the drivers take their plates once en would rise, two phase-generator delays after
+* track falls (about 40 ns at ss_cold)
+.param lag = 60n
 
 * supplies, ramped from zero so that the bootstrap capacitor starts empty
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -40,22 +44,32 @@ vsource source 0 pwl(0 0 {ramp} 0.3 {t1} 0.3 {t1+1n} 1.5
 rsource source vin 1k
 cpin vin 0 2p
 
-* sampling phase through logic buffers
-vphase phase 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+ttrack} {vdd} {t1+ttrack+1n} 0
+* phases from the phase generator on vdda, as in the converter, with a supply source of its own
+* track and convert come from the logic through kit buffers on vddd
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {clock/2-1n} {clock})
+rclock clock_source clk 50
+vtrack track_in 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+ttrack} {vdd} {t1+ttrack+1n} 0
 + {t2} 0 {t2+1n} {vdd} {t2+ttrack} {vdd} {t2+ttrack+1n} 0
 + {t3} 0 {t3+1n} {vdd} {t3+ttrack} {vdd} {t3+ttrack+1n} 0
 + {t4} 0 {t4+1n} {vdd} {t4+ttrack} {vdd} {t4+ttrack+1n} 0
 + {t5} 0 {t5+1n} {vdd} {t5+ttrack} {vdd} {t5+ttrack+1n} 0)
-vphase_bar phase_bar 0 pwl(0 0 {ramp} {vdd} {t1} {vdd} {t1+1n} 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd}
-+ {t2} {vdd} {t2+1n} 0 {t2+ttrack} 0 {t2+ttrack+1n} {vdd}
-+ {t3} {vdd} {t3+1n} 0 {t3+ttrack} 0 {t3+ttrack+1n} {vdd}
-+ {t4} {vdd} {t4+1n} 0 {t4+ttrack} 0 {t4+ttrack+1n} {vdd}
-+ {t5} {vdd} {t5+1n} 0 {t5+ttrack} 0 {t5+ttrack+1n} {vdd})
-xbuffer_s phase vssa vssa vddd vddd phi_s sky130_fd_sc_hd__buf_2
-xbuffer_sb phase_bar vssa vssa vddd vddd phi_sb sky130_fd_sc_hd__buf_2
-* route to both samplers, estimate
+vconvert convert_in 0 pwl(0 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd} {t2-clock} {vdd} {t2-clock+1n} 0
++ {t2+ttrack} 0 {t2+ttrack+1n} {vdd} {t3-clock} {vdd} {t3-clock+1n} 0
++ {t3+ttrack} 0 {t3+ttrack+1n} {vdd} {t4-clock} {vdd} {t4-clock+1n} 0
++ {t4+ttrack} 0 {t4+ttrack+1n} {vdd} {t5-clock} {vdd} {t5-clock+1n} 0)
+xbuffer_track track_in vssa vssa vddd vddd track sky130_fd_sc_hd__buf_2
+xbuffer_convert convert_in vssa vssa vddd vddd convert sky130_fd_sc_hd__buf_2
+vphases_supply phases_supply 0 pwl(0 0 {ramp} {vdd})
+rphases_supply phases_supply phases_vdda 1
+xphases track convert clk phi_t phi_tb phi_s phi_sb en clk_cmp phases_vdda vssa nonoverlap
+
+* route to both samplers, and the other phases loaded as by the dac and the comparator (estimates)
 cwire_s phi_s vssa 20f
 cwire_sb phi_sb vssa 20f
+cload_t phi_t vssa 20f
+cload_tb phi_tb vssa 30f
+cload_en en vssa 60f
+cload_cmp clk_cmp vssa 40f
 
 * device under test
 xs vin out9 out8 out7 out6 out5 out4 phi_s phi_sb vdda vssa sampler
@@ -80,32 +94,32 @@ cwire4 out4 vssa 5f
 * group a holds bits 9, 7 and 5, group b bits 8, 6 and 4, and every hold sends the two groups
 * to opposite rails, so each net starts a track from 0 V and from vref
 vdown_a down_a_in 0 pwl(0 0 {ramp} {vdd} {t1-gap} {vdd} {t1-gap+1n} 0
-+ {t3+ttrack+gap} 0 {t3+ttrack+gap+1n} {vdd} {t4-gap} {vdd} {t4-gap+1n} 0
-+ {t4+ttrack+gap} 0 {t4+ttrack+gap+1n} {vdd} {t5-gap} {vdd} {t5-gap+1n} 0)
-vup_a up_a_in 0 pwl(0 0 {ramp} {vdd} {t1+ttrack+gap} {vdd} {t1+ttrack+gap+1n} 0 {t2-gap} 0 {t2-gap+1n} {vdd}
-+ {t2+ttrack+gap} {vdd} {t2+ttrack+gap+1n} 0 {t3-gap} 0 {t3-gap+1n} {vdd}
-+ {t5+ttrack+gap} {vdd} {t5+ttrack+gap+1n} 0)
-vdown_b down_b_in 0 pwl(0 0 {t1+ttrack+gap} 0 {t1+ttrack+gap+1n} {vdd} {t2-gap} {vdd} {t2-gap+1n} 0
-+ {t2+ttrack+gap} 0 {t2+ttrack+gap+1n} {vdd} {t3-gap} {vdd} {t3-gap+1n} 0
-+ {t5+ttrack+gap} 0 {t5+ttrack+gap+1n} {vdd})
++ {t3+ttrack+lag} 0 {t3+ttrack+lag+1n} {vdd} {t4-gap} {vdd} {t4-gap+1n} 0
++ {t4+ttrack+lag} 0 {t4+ttrack+lag+1n} {vdd} {t5-gap} {vdd} {t5-gap+1n} 0)
+vup_a up_a_in 0 pwl(0 0 {ramp} {vdd} {t1+ttrack+lag} {vdd} {t1+ttrack+lag+1n} 0 {t2-gap} 0 {t2-gap+1n} {vdd}
++ {t2+ttrack+lag} {vdd} {t2+ttrack+lag+1n} 0 {t3-gap} 0 {t3-gap+1n} {vdd}
++ {t5+ttrack+lag} {vdd} {t5+ttrack+lag+1n} 0)
+vdown_b down_b_in 0 pwl(0 0 {t1+ttrack+lag} 0 {t1+ttrack+lag+1n} {vdd} {t2-gap} {vdd} {t2-gap+1n} 0
++ {t2+ttrack+lag} 0 {t2+ttrack+lag+1n} {vdd} {t3-gap} {vdd} {t3-gap+1n} 0
++ {t5+ttrack+lag} 0 {t5+ttrack+lag+1n} {vdd})
 vup_b up_b_in 0 pwl(0 0 {t1-gap} 0 {t1-gap+1n} {vdd}
-+ {t3+ttrack+gap} {vdd} {t3+ttrack+gap+1n} 0 {t4-gap} 0 {t4-gap+1n} {vdd}
-+ {t4+ttrack+gap} {vdd} {t4+ttrack+gap+1n} 0 {t5-gap} 0 {t5-gap+1n} {vdd})
++ {t3+ttrack+lag} {vdd} {t3+ttrack+lag+1n} 0 {t4-gap} 0 {t4-gap+1n} {vdd}
++ {t4+ttrack+lag} {vdd} {t4+ttrack+lag+1n} 0 {t5-gap} 0 {t5-gap+1n} {vdd})
 xbuffer_down_a down_a_in vssa vssa vddd vddd down_a sky130_fd_sc_hd__buf_2
 xbuffer_up_a up_a_in vssa vssa vddd vddd up_a sky130_fd_sc_hd__buf_2
 xbuffer_down_b down_b_in vssa vssa vddd vddd down_b sky130_fd_sc_hd__buf_2
 xbuffer_up_b up_b_in vssa vssa vddd vddd up_b sky130_fd_sc_hd__buf_2
-xup9 out9 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup9 out9 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown9 out9 down_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup8 out8 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup8 out8 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown8 out8 down_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup7 out7 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup7 out7 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown7 out7 down_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup6 out6 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup6 out6 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown6 out6 down_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup5 out5 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup5 out5 up_a vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown5 out5 down_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup4 out4 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup4 out4 up_b vref vddd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown4 out4 down_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * on-resistance probe
@@ -186,6 +200,8 @@ let stress = hi(stress, vecmax(awake * spread3(p, vs, vd)))
 let stress = hi(stress, vecmax(awake * spread4(r, ps, n, vs)))
 let stress = hi(stress, vecmax(awake * spread3(n, vd, vs)))
 let stress = hi(stress, vecmax(awake * abs(r - vs)))
+let stress = hi(stress, vecmax(awake * abs(n - vs)))
+let stress = hi(stress, vecmax(awake * abs(p - vd)))
 let stress = hi(stress, vecmax(awake * spread3(t, g, vd)))
 let stress = hi(stress, vecmax(awake * spread3(g, z, t)))
 let stress = hi(stress, vecmax(awake * spread3(z, g, b)))
@@ -238,15 +254,17 @@ foreach start t1_value t2_value t3_value t4_value t5_value
     let missing = missing + 1
   end
   let off_delay = hi(off_delay, gate_at - fall_at)
+  let open_$start = fall_at
 end
 
-* hold: gate against the lowest switch terminal, and input leakage when settled
+* hold, from 20 ns after the sampling phase falls: gate against the lowest switch terminal,
+* and input leakage when settled
 let low = lo(lo(lo(v(out9), v(out8)), lo(v(out7), v(out6))), lo(lo(v(out5), v(out4)), vin))
 let hold = (time gt 200e-9) * (time lt (t1_value - 2e-9))
-let hold = hold + (time gt (t1_value + ttrack_value + 20e-9)) * (time lt (t2_value - 2e-9))
-let hold = hold + (time gt (t2_value + ttrack_value + 20e-9)) * (time lt (t3_value - 2e-9))
-let hold = hold + (time gt (t3_value + ttrack_value + 20e-9)) * (time lt (t4_value - 2e-9))
-let hold = hold + (time gt (t4_value + ttrack_value + 20e-9)) * (time lt (t5_value - 2e-9))
+let hold = hold + (time gt (open_t1_value + 20e-9)) * (time lt (t2_value - 2e-9))
+let hold = hold + (time gt (open_t2_value + 20e-9)) * (time lt (t3_value - 2e-9))
+let hold = hold + (time gt (open_t3_value + 20e-9)) * (time lt (t4_value - 2e-9))
+let hold = hold + (time gt (open_t4_value + 20e-9)) * (time lt (t5_value - 2e-9))
 let hold_vgs = vecmax((g - low) * hold - 10 * (1 - hold))
 let hold_leak = 0
 foreach start t1_value t2_value t3_value t4_value

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write cells/dac.spice, the split capacitor array with its drivers."""
 
+import math
 from pathlib import Path
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
@@ -20,6 +21,12 @@ MSB = [
     (3, 1, False, 0.42, 0.42),
 ]
 
+# pull-down length of the largest bits. at l = 0.15 bit 9 dropped the top plate 0.6 V in 2 ns,
+# faster than the minimum holders of the smaller bits follow, and held plates dipped 0.4 V
+# below vssa on the extracted dac. three times the length slows that edge and still settles
+# well inside the half clock.
+DOWN_LENGTH = {9: 0.5, 8: 0.5}
+
 # input, name, label, units, pull-up w and l, pull-down w and l
 LSB = [
     ("b2", "b2", "bit 2", 32, (4, 0.35), (2, 0.15)),
@@ -30,8 +37,14 @@ LSB = [
     ("d0", "dither_eighth", "dither 1/8 lsb", 1, (0.42, 0.35), (0.42, 0.15)),
 ]
 
-BOTTOM_PER_UNIT_FF = 1.0
-BOTTOM_ROUTE_FF = 3.0
+UNIT_SIDE = 3
+LOGIC_CELLS = ("dac_inv", "dac_nand2", "dac_nor2")
+
+# lsb_x load in units, for a bridge of 1 + cp/63 units. the extracted layout puts 0.9 units
+# (17.5 fF, mostly to vssa) on lsb_x. the rest covers plate fringe: the bit-3 unit, which the
+# lsb_section_ratio is taken against, carries 0.2 fF more than an lsb-section unit, and the
+# bridge 0.2 fF less. set so that the ratio reads 1.000 on the extracted dac at tt.
+BRIDGE_PARASITIC_UNITS = 2.0
 
 
 def number(value):
@@ -49,9 +62,10 @@ def units(prefix, top, bottom, count):
     return [f"{prefix}_{k} {top} {bottom} {UNIT}" for k in range(1, count + 1)]
 
 
-def bottom_load(net, count):
-    value = number(round(BOTTOM_PER_UNIT_FF * count + BOTTOM_ROUTE_FF, 3))
-    return f"cw{net} {net} vssa {value}f"
+def bridge_side():
+    # the plate counts 0.075 um of fringe beyond each edge, and the layout grid is 5 nm
+    area = (UNIT_SIDE + 0.15) ** 2 * (1 + BRIDGE_PARASITIC_UNITS / 63)
+    return round((math.sqrt(area) - 0.15) / 0.005) * 0.005
 
 
 def gates():
@@ -88,11 +102,13 @@ def input_stage(bit):
 
 def tristate_driver(side, bit, level, wp, wn):
     net = f"b{side}{bit}"
+    # l = 0.5 on the pull-up: at 0.35 the off lvt channel leaks about 40 nA into vref at ff,
+    # 125 C and 1.62 V while its plate tracks 1.5 V, through short-channel threshold roll-off
     return [
         f"xgate_up_{side}{bit} en_buf {level} up_{side}{bit} vdda vssa dac_nand2",
         f"xgate_down_{side}{bit} en_inv {level} down_{side}{bit} vdda vssa dac_nor2",
-        mos(f"xup_{side}{bit}", net, f"up_{side}{bit}", "vref", "vdda", PFET_LVT, wp, 0.35),
-        mos(f"xdown_{side}{bit}", net, f"down_{side}{bit}", "vssa", "vssa", NFET, wn, 0.15),
+        mos(f"xup_{side}{bit}", net, f"up_{side}{bit}", "vref", "vdda", PFET_LVT, wp, 0.5),
+        mos(f"xdown_{side}{bit}", net, f"down_{side}{bit}", "vssa", "vssa", NFET, wn, DOWN_LENGTH.get(bit, 0.15)),
     ]
 
 
@@ -104,14 +120,7 @@ def driver(name, net, gate, up, down):
 
 
 def dac():
-    ports = ["top_p", "top_n"]
-    ports += [f"bp{bit}" for bit, _, sampled, _, _ in MSB if sampled]
-    ports += [f"bn{bit}" for bit, _, sampled, _, _ in MSB if sampled]
-    ports += [f"b{bit}" for bit in range(9, -1, -1)]
-    ports += ["d2", "d1", "d0", "phi_t", "phi_tb", "en", "vref", "vdda", "vssa"]
-    lines = [".subckt dac " + " ".join(ports), ""]
-
-    lines += ["* enable", "xinv_en en en_inv vdda vssa dac_inv",
+    lines = ["* enable", "xinv_en en en_inv vdda vssa dac_inv",
               "xbuf_en en_inv en_buf vdda vssa dac_inv", ""]
 
     lines += [
@@ -133,7 +142,6 @@ def dac():
         "* low, since the sampler holds their plates at vin, up to 1.5 V. their pull-up wells and idle",
         "* gates therefore sit at vdda. widths follow the plate count down to minimum, for b9 settling",
         "* in about 25 ns at ss_cold.",
-        "* each bottom net carries plate to substrate and array wiring of 1 fF a unit, with 3 fF of route",
         "",
     ]
     for bit, count, sampled, wp, wn in MSB:
@@ -151,19 +159,14 @@ def dac():
             ]
             lines += driver(f"p{bit}", f"bp{bit}", f"level_p{bit}", (wp, 0.35), (wn, 0.15))
             lines += driver(f"n{bit}", f"bn{bit}", f"level_n{bit}", (wp, 0.35), (wn, 0.15))
-        lines.append(bottom_load(f"bp{bit}", count))
-        lines.append(bottom_load(f"bn{bit}", count))
         lines += units(f"xc_p{bit}", "top_p", f"bp{bit}", count)
         lines += units(f"xc_n{bit}", "top_n", f"bn{bit}", count)
         lines.append("")
 
     lines += [
-        "* bridge, 1 + cp/63 units on a 3.025 um plate",
-        "* cp = 1.0 unit on lsb_x: 19.3 fF of wiring and plate edges and 0.5 fF of reset switch",
-        "xbridge_p lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=3.025 l=3.025",
-        "xbridge_n lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=3.025 l=3.025",
-        "cwlsb_p lsb_p vssa 19.3f",
-        "cwlsb_n lsb_n vssa 19.3f",
+        f"* bridge, 1 + cp/63 units with cp = {number(BRIDGE_PARASITIC_UNITS)}, sized on the extracted layout",
+        f"xbridge_p lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w={number(bridge_side())} l={number(bridge_side())}",
+        f"xbridge_n lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w={number(bridge_side())} l={number(bridge_side())}",
         "",
         "* lsb-section drivers",
         "* the holding pull-downs of bits 2 to 0 are wider than settling needs. a small bit",
@@ -178,19 +181,55 @@ def dac():
         lines += input_stage(bit)
         lines += driver(f"{name}_p", net_p, f"{bit}_inv", up, down)
         lines += driver(f"{name}_n", net_n, f"{bit}_buf", up, down)
-        lines.append(bottom_load(net_p, count))
-        lines.append(bottom_load(net_n, count))
         lines += units(f"xc_{name}_p", "lsb_p", net_p, count)
         lines += units(f"xc_{name}_n", "lsb_n", net_n, count)
         lines.append("")
 
-    lines += [
-        "* top plate straps and route to the comparator, with the bridge bottom plate",
-        "cwtop_p top_p vssa 40f",
-        "cwtop_n top_n vssa 40f",
-        ".ends",
-    ]
-    return "\n".join(lines)
+    return split(lines)
+
+
+def wrap(head, words, width=96):
+    rows = [head]
+    for word in words:
+        if len(rows[-1]) + len(word) + 1 > width:
+            rows.append("+")
+        rows[-1] += " " + word
+    return "\n".join(rows)
+
+
+def split(lines):
+    """The gates stay schematic in dac_logic, the devices and caps are drawn in dac."""
+    logic, drawn = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[-1] in LOGIC_CELLS:
+            logic.append(words)
+        elif not line.startswith("* enable") and not line.startswith("xinv_en") \
+                and not line.startswith("xbuf_en"):
+            drawn.append(line)
+
+    def nets(entries):
+        return [net for words in entries for net in words[1:-1]]
+
+    drawn_nets = set(net for line in drawn if line and not line.startswith("*")
+                     for net in line.split()[1:5])
+    inputs = [f"b{bit}" for bit in range(9, -1, -1)] + ["d2", "d1", "d0", "en"]
+    shared = list(dict.fromkeys(net for net in nets(logic) if net in drawn_nets))
+    shared = [net for net in shared if net not in ("vdda", "vssa")]
+
+    ports = ["top_p", "top_n"]
+    ports += [f"bp{bit}" for bit, _, sampled, _, _ in MSB if sampled]
+    ports += [f"bn{bit}" for bit, _, sampled, _, _ in MSB if sampled]
+    ports += shared + ["phi_t", "phi_tb", "vref", "vdda", "vssa"]
+    text = [wrap(".subckt dac_logic", inputs + shared + ["vdda", "vssa"])]
+    text += ["* bit and enable buffers, and the nand and nor pre-drivers of each bottom-plate switch"]
+    text += [" ".join(words) for words in logic]
+    text += [".ends", "", wrap(".subckt dac", ports)]
+    text += drawn
+    while text[-1] == "":
+        text.pop()
+    text.append(".ends")
+    return "\n".join(text)
 
 
 def main():

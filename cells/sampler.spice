@@ -34,6 +34,10 @@ xrelease_pstarve pstarve vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.
 xrelease_down release phi_s starve vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrelease_starve starve vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrelease_delay release vssa sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* the phase edges couple through the switching devices into the starved nodes, which the long
+* devices restore slowly. 20 fF on each halves the excursion past the rail.
+xstarve_hold starve vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xpstarve_hold pstarve vdda sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * top recharge and pass, n-well on top
 * the charger is weak because hold lasts at least 7.9 us. the wide pfets here and in the

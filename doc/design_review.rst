@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan, and each finding below was shown with a failing case.
 A second reading of the plan against the specification added finding 9, which changed the sampling scheme.
+A reading of the first landing, checked with runs of its netlist, added findings 10 to 14.
 The table keeps the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -29,8 +30,8 @@ The table keeps the failing case, its severity, the fix and the test or run that
    * - 3
      - Direct coupling from an LSB-section bottom plate to top_x counts 64 times, and 0.1 fF moves dither_eighth by 35 %.
      - serious
-     - The LSB section and bridge are drawn as a sub-array with no top_x wire over them (layout phase).
-     - Later work: dither_eighth on the extracted DAC in signoff/dac.toml, listed in signoff/pending.
+     - The LSB section and bridge are drawn as a sub-array of their own with no top_x wire over them.
+     - dither_eighth on the extracted DAC in signoff/dac.toml and in signoff/lepdithersar.toml, and the project row lsb_coupling, which holds the largest extracted capacitance from an LSB-section bottom net to top_x under 0.03 fF (dac_coupling bench).
    * - 4
      - A 3 % parasitic on lsb_x makes the LSB section 2.9 % light, so codes at D[2:0] = 111 are 1.24 LSB wide and extended_step can read a step of 1.
      - serious
@@ -63,3 +64,31 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - The input is sampled on the bottom plates of bits 9 to 4 (126 of 127.875 units) while the top plates are held at vref, and bit 3 tracks in the state opposite to D = 512 so that the transition from 511 to 512 lies at vd = 0.
        The range is -1.219 V to +1.217 V at any top-plate gain.
      - dc_codes runs from -1.19 V to +1.19 V, and the project row input_range holds full_scale_v at 1.2 V or more at every corner (1.215 V at worst in the sign-off run, on the schematic).
+   * - 10
+     - At track start the top plates go to vref while the bottoms of bits 9 to 4 float until phi_s closes, and a full-scale step then kicks the top plate.
+       No bench watched the plates.
+     - serious until measured
+     - The bench plate_voltages steps the input by a full scale in alternate frames at every corner, with the project rows plate_peak (1.98 V), plate_low (-0.3 V), plate_above_supply and plate_above_low_supply (0.3 V above vdda, the second at ff_hot with 1.62 V).
+       On the extracted DAC it found the worst dip in a decision, not at track start, and the pull-downs of bits 9 and 8 were lengthened (doc/failures.rst).
+     - plate_voltages at every corner, on the extracted DAC.
+   * - 11
+     - A frame cost about 100 s and CI 68 of its 120 minutes, 58 of them in the single 25.5-frame run of supply_ripple.
+     - serious
+     - KLU at reltol 5e-5, chosen from runs side by side that kept every code of dc_codes, extended_step and supply_ripple, and supply_ripple as three runs of 9.5 frames side by side.
+     - The frame time and CI time in the README, and the entries "A frame took 49 s and CI 68 minutes" and "Codes moved by 1/8 LSB with KLU at reltol 1e-4" in doc/failures.rst.
+   * - 12
+     - The older cap_mim_m3_1 card gives six times the mismatch of the continuous models that the sign-off simulates.
+     - minor
+     - The model takes its weights from block runs under the kit's own draw and prints native SNDR at the older card's sigma as a margin figure.
+     - Later work: the model bench, listed in signoff/pending.
+   * - 13
+     - At 420 codes per volt, inputs of +-0.85 V fall exactly on code edges, so an ideal quantizer reads 0.71 LSB after the endpoint fit and the figure jumps between corners.
+     - serious
+     - The eight inputs sit at the centres of codes 12 + 143 k.
+     - dc_codes, and tests/test_linearity.py, where an ideal quantizer at those inputs reads 0 and one code off reads 1 LSB.
+   * - 14
+     - In extended passes 2 to 4 the LSB nodes sit away from their resets with the resets off for 40 us, and the droop figure was taken at a code where lsb_p cannot leak.
+     - minor
+     - dither_weights holds every LSB-section bit high for its 40 us hold, which leaves both LSB nodes furthest from their resets, and prints the drift referred to the input.
+     - The project row lsb_hold_drift (1/16 LSB) at ff_hot with 1.62 V and 1.98 V.
+

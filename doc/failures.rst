@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while building the converter, with its cause and fix.
-Figures are from schematic runs at tt unless a corner is named.
+Figures are from runs at tt unless a corner is named, on the schematic unless the extracted DAC is named.
 
 Converter
 ---------
@@ -16,11 +16,27 @@ Range centred on code 504 instead of 512
 Codes scattered by up to 5 LSB
    Cause: with the default reltol of 1e-3, the charge on the floating top plates drifts by millivolts over a frame, about one LSB at the comparator.
    Fix: reltol 1e-5 in the converter fixture.
-   At 1e-4 two of the eight dc_codes inputs were still one code off the ideal floor, and at 1e-5 all eight sit on it.
+   At 1e-4 two of the eight dc_codes inputs were then one code off the ideal floor, but both sat exactly on code edges (next entry), so that was no evidence about the tolerance.
+
+DC inputs on code edges
+   Cause: at 420 codes per volt, inputs of +-0.85 V fall at exactly 155.000 and 869.000, and +-1.19 V near 12.2 and 1011.8.
+   An ideal quantizer then reads 0.71 LSB after the endpoint fit, and any microvolt flips a code.
+   Fix: the inputs sit at the centres of codes 12 + 143 k, where an ideal quantizer reads 0 and one code off reads 1 LSB (tests/test_linearity.py).
 
 Converter runs took 60 s a frame
    Cause: a transient step argument of 2 ns also capped the internal step at 2 ns.
    Fix: an explicit 20 ns maximum step.
+
+A frame took 49 s and CI 68 minutes
+   Cause: the sparse solver at reltol 1e-5, and the 25.5 frames of supply_ripple in one run.
+   Fix: KLU at reltol 5e-5, and the quiet run and the two ripple phases of supply_ripple as three runs side by side (9.5 frames each).
+   Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic, four of them at once, gave 49.1 s a frame at the old settings and 23.5 s at the new.
+
+Codes moved by 1/8 LSB with KLU at reltol 1e-4
+   Cause: the clock edge kicks the top plates about 1 mV differentially for the first 2 ns of a decision, against the opposite sign of the real input, so a decision 0.2 LSB from its threshold is decided by that race.
+   reltol 1e-4 resolves the kick differently (0.75 mV against 1.09 mV in the sample before the flip), and extended_step read 4935 and 4938 in place of 4936 and 4939, and the quiet supply_ripple run read 511 at five inputs in place of four.
+   Fix: KLU at reltol 5e-5, which gave every code of the sparse solver at 1e-5 in dc_codes, extended_step and all three supply_ripple runs, run side by side at tt on the schematic.
+   The kick is a dynamic offset of a fraction of an LSB that depends on the DAC state, and the error model must carry it.
 
 Comparator
 ----------
@@ -76,6 +92,22 @@ lsb_p 62 mV below vssa for a nanosecond
    Fix: wider holding pull-downs on bits 2 to 0.
    Longer channels that equalised the time constants made it worse, through gate-charge kicks.
 
+Held bottom plates 0.40 V below vssa during a decision
+   Cause: when bit 9 fell and bit 8 rose, the bit-9 pull-down (l = 0.15) dropped the top plate 0.6 V in 2 ns.
+   bp8, whose pull-up was just turning on, and bp7, held by a minimum pull-down, followed it to -0.40 V and -0.24 V (plate_voltages at tt on the extracted DAC).
+   The schematic's estimated wire loads of 35 fF to 67 fF on each bottom net had hidden most of it.
+   Fix: the pull-downs of bits 9 and 8 at l = 0.5. The lowest plate is then -0.20 V at worst (ss_cold) and the b9 step settles in 40 ns at ss_cold.
+
+MSB pull-ups leaking into vref during track
+   Cause: the lvt pull-ups of bits 9 to 4 at l = 0.35 sit off with their gate at vdda while the plate follows the input to 1.5 V.
+   Short-channel threshold roll-off lets each conduct about 40 nA at ff, 125 C and 1.62 V, so the sampled plates read 0.340 mV low (track_leak, schematic).
+   Tried first: pfet_01v8 pull-ups at the same widths, which do not settle at ss_cold (592 ns), at four and six times the width (204 ns and 141 ns), and two lvt pull-ups in series (0.117 mV).
+   Fix: l = 0.5 on those pull-ups, which gives 0.038 mV at that crossing, held by the project row track_leak, and settles the b9 step in 40 ns at ss_cold.
+
+dither_weights stopped on a too small timestep
+   Cause: with both the longer pull-ups and the longer pull-downs, the sparse solver stopped at the b9 edge of one ss_cold mismatch sample (seed 4) on the extracted DAC.
+   Fix: KLU in that bench, which gave the same ratios, lsb_section_ratio and settling (39 ns) as a 10 ns maximum step or the gear method, and ran in 55 s against their 82 s and 93 s.
+
 Top plates leaking 1.4 nA at ff_hot with a 1.62 V supply
    Cause: a standard-threshold reset PMOS whose gate sits only 0.12 V above a top plate at 1.5 V.
    The hold drifted by 0.5 mV/us, and settle_ns read 392 ns.
@@ -84,12 +116,40 @@ Top plates leaking 1.4 nA at ff_hot with a 1.62 V supply
 Open
 ----
 
-Sampler stress 2.022 V at ff_hot
+Sampler stress 2.022 V at ff_hot, attempt 1
    The 1 ns phase edges couple into small nodes that sit at a rail (the starved-inverter nodes by about 40 mV, the gate and bottom nodes by 17 mV to 23 mV).
+   The kit buffer that drove phi_s in the testbench overshot to 1.995 V itself.
    The devices at the boosted voltage see at most 1.86 V.
-   The row sampler_stress is listed in signoff/pending.
 
-MSB pull-ups leaking in track at ff_hot with a 1.62 V supply
-   The lvt pull-ups of bits 9 to 4 sit with their gate at vdda while the bottom plate follows an input up to 1.5 V, so at a 1.62 V supply they conduct into vref.
-   In the sampler testbench, with a copy of that driver, the sampled value is 0.84 mV low at that crossing and 0.002 mV low with standard-threshold pull-ups.
-   This crossing is outside the three sign-off corners and is listed in signoff/pending.
+Sampler stress 2.013 V at ff_hot, attempt 2
+   Change: sampler_switch drives phi_s and phi_sb from the phase generator on vdda, fed from track and convert through kit buffers, as in the converter, with its own 1 ohm supply.
+   This removed the kit buffer's overshoot from the figure.
+
+Sampler stress 2.011 V at ff_hot, attempt 3
+   Change: 20 fF on each starved node of the slow release, which halved their excursions past the rail (34 mV and 26 mV to 17 mV and 12 mV).
+   The largest remaining excursion is the pass control node, pushed 42 mV above vdda by the rising gate at the start of track.
+   Several devices, the bootstrap capacitor among them, rest with their terminals on vdda and vssa, so at a 1.98 V supply they sit at the limit when quiet, and any edge crosses it.
+   sampler_switch reads 1.832 V, 1.651 V and 2.011 V at tt, ss_cold and ff_hot, and 2.010 V to 2.017 V at the three crossings with a 1.98 V supply.
+   Tried outside the cell and not kept: a 3 kohm resistor in series with each phase driver (2.003 V), a poly resistor there (2.009 V) and weaker phase drivers (2.014 V).
+   The row sampler_stress stays in signoff/pending with these three attempts.
+
+Layout
+------
+
+LVS found vssa open
+   Cause: the vssa tie of each LSB array lay left of the supply rails, so its labels sat on separate nets.
+   Fix: the rails run across the extra drain-line positions.
+
+KLayout via3.1 and via3.2 on the n-side bridge
+   Cause: the 3.025 um plate put its via array off the 5 nm grid, and snapping each edge after mirroring changed the via sizes.
+   Fix: the via-array start and the bridge origin are snapped before mirroring.
+
+No room for the lsb_p reset driver
+   Cause: the nine gaps between the columns of the LSB array were too few for seven driver slices and the vssa tie.
+   Fix: two extra drain-line positions left of the array, which the buses reach, and one gate-line margin where pull-up and pull-down share a gate.
+
+lsb_section_ratio 0.985 on the extracted DAC
+   Cause: the bridge sized as 1 + Cp/63 units from the lsb_x load alone.
+   Each unit carries about 1.2 fF of fringe to its bottom net, but the bit-3 unit that the ratio is taken against carries 1.42 fF and the bridge 1.03 fF.
+   Fix: a 3.05 um bridge (Cp taken as 2.0 units), which reads 1.000 at tt on the extracted DAC.
+

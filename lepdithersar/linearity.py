@@ -1,11 +1,21 @@
 """Endpoint fit of DC codes and the figures taken from it."""
 
-NOMINAL_LSB_V = 2 * 1.2 / 1024
+VREF_V = 1.2
+NOMINAL_LSB_V = 2 * VREF_V / 1024
+LSB_V = VREF_V / 504
 TOP_CODE = 1023
+
+# dc_codes converts the centres of these codes, 143 apart across the range
+DC_TEST_CODES = tuple(12 + 143 * k for k in range(8))
 
 
 class FitError(ValueError):
     pass
+
+
+def code_centre_v(code, lsb=LSB_V):
+    """Differential input at the middle of a code of floor(512 + vd/lsb)."""
+    return (code - 511.5) * lsb
 
 
 def endpoint_fit(inputs, codes):

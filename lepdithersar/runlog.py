@@ -1,6 +1,7 @@
 """Reading the `name = value` lines that the benches print."""
 
 import re
+import sys
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -42,3 +43,15 @@ def codes(values, prefix, count, top):
             raise RunLogError(f"{prefix}_{index} = {value} is not a code in 0..{top}")
         out.append(int(value))
     return out
+
+
+def report(bench, compute):
+    """Prints the figures that compute() returns; a failure goes to stderr with exit status 1."""
+    try:
+        figures = compute()
+    except (OSError, RunLogError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,8 +1,9 @@
 import pytest
 
-from lepdithersar import post, runlog
+from lepdithersar import linearity, post, runlog
 
-INPUTS = [-1.19, -0.85, -0.51, -0.17, 0.17, 0.51, 0.85, 1.19]
+INPUTS = [linearity.code_centre_v(code) for code in linearity.DC_TEST_CODES]
+CODES = list(linearity.DC_TEST_CODES)
 
 
 def dc_log(codes):
@@ -21,29 +22,28 @@ def run(tmp_path, monkeypatch, capsys, bench, text):
 
 
 def test_dc_codes_prints_figures(tmp_path, monkeypatch, capsys):
-    codes = [11, 154, 297, 440, 583, 726, 868, 1011]
-    status, out = run(tmp_path, monkeypatch, capsys, "dc_codes", dc_log(codes))
+    status, out = run(tmp_path, monkeypatch, capsys, "dc_codes", dc_log(CODES))
     assert status == 0
     values = runlog.read_values(out.out)
     assert set(values) == {"max_error_lsb", "offset_lsb", "gain_error_pct", "full_scale_v"}
 
 
 def test_missing_code_fails(tmp_path, monkeypatch, capsys):
-    text = dc_log([11, 154, 297, 440, 583, 726, 868, 1011]).replace("code_4 = 440\n", "")
+    text = dc_log(CODES).replace("code_4 = 441\n", "")
     status, out = run(tmp_path, monkeypatch, capsys, "dc_codes", text)
     assert status == 1
     assert "code_4" in out.err
 
 
-@pytest.mark.parametrize("word", ["-1", "440.5", "1024", "nan"])
+@pytest.mark.parametrize("word", ["-1", "441.5", "1024", "nan"])
 def test_garbled_code_fails(tmp_path, monkeypatch, capsys, word):
-    text = dc_log([11, 154, 297, 440, 583, 726, 868, 1011]).replace("code_4 = 440", f"code_4 = {word}")
+    text = dc_log(CODES).replace("code_4 = 441", f"code_4 = {word}")
     status, _ = run(tmp_path, monkeypatch, capsys, "dc_codes", text)
     assert status == 1
 
 
 def test_unparsed_value_is_missing(tmp_path, monkeypatch, capsys):
-    text = dc_log([11, 154, 297, 440, 583, 726, 868, 1011]).replace("code_4 = 440", "code_4 = ")
+    text = dc_log(CODES).replace("code_4 = 441", "code_4 = ")
     status, _ = run(tmp_path, monkeypatch, capsys, "dc_codes", text)
     assert status == 1
 

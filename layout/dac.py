@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+"""Draw the DAC of cells/dac.spice into build/layout/dac.gds."""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "layout" / "dac.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+THRESHOLD_MARKERS = {"pfet_01v8_lvt": "lvtn", "pfet_01v8_hvt": "hvtp"}
+
+# array pitch: the 1.2 um bottom-plate spacing across x, and 1.34 um from a plate's
+# via tab to the capm of the unit below
+PITCH_X = 4.5
+PITCH_Y = 4.8
+TAB = 0.42
+TRACK_PITCH = 0.5
+BAR = 0.6
+BUS_PITCH = 1.0
+BUS_WIDTH = 0.5
+CONTACT_ROW = 0.29
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def load_netlist():
+    spec = importlib.util.spec_from_file_location("dac_generator", ROOT / "cells" / "dac.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    text = generator.dac()
+    body = text.split(".subckt dac ", 1)[1].split(".ends", 1)[0].replace("\n+", " ")
+    ports = set(body.splitlines()[0].split())
+    devices, caps = [], []
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        if "cap_mim" in words[3]:
+            caps.append(dict(name=words[0], top=words[1], bottom=words[2],
+                             w=float(parameters["w"]), l=float(parameters["l"])))
+        else:
+            devices.append(dict(name=words[0], drain=words[1], gate=words[2], source=words[3],
+                                model=words[5].split("__")[-1], w=float(parameters["w"]),
+                                l=float(parameters["l"])))
+    return devices, caps, ports, generator.UNIT_SIDE
+
+
+class Canvas:
+    """Rectangles and labels in the top cell, mirrored about x = axis on the n side."""
+
+    def __init__(self, cell, axis=None):
+        self.cell = cell
+        self.axis = axis
+
+    def x(self, value):
+        return value if self.axis is None else 2 * self.axis - value
+
+    def rect(self, layer, x1, y1, x2, y2):
+        xa, xb = sorted((self.x(x1), self.x(x2)))
+        ya, yb = sorted((y1, y2))
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(xa), snap(ya)), (snap(xb), snap(yb)),
+                                      layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        layer_number, texttype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(self.x(x)), snap(y)), layer=layer_number,
+                                  texttype=texttype))
+
+    def place(self, cell, x, y, width):
+        left = x if self.axis is None else self.x(x + width)
+        self.cell.add(gdstk.Reference(cell, (snap(left), snap(y))))
+
+
+# unit
+
+def via_array(side, size=0.2, space=0.2, inset=0.2):
+    count = int((side - 2 * inset + space) // (size + space))
+    start = math.floor((side - count * size - (count - 1) * space) / 2 / GRID + 1e-6) * GRID
+    return [round(start + k * (size + space), 4) for k in range(count)]
+
+
+def unit_cell(name, side, dummy):
+    """One plate: capm on a met3 plate with a via tab below, vias up to a met4 island."""
+    cell = gdstk.Cell(name)
+    canvas = Canvas(cell)
+    canvas.rect("capm", 0, 0, side, side)
+    canvas.rect("met3", -0.14, -TAB, side + 0.14, side + 0.14)
+    positions = via_array(side)
+    for x in positions:
+        for y in positions:
+            canvas.rect("via3", x, y, x + 0.2, y + 0.2)
+    low, high = positions[0] - 0.1, positions[-1] + 0.3
+    if dummy:
+        # both plates on the bottom net, through a via3 on the tab
+        canvas.rect("via3", side / 2 - 0.1, -0.35, side / 2 + 0.1, -0.15)
+        canvas.rect("met4", low, -TAB, high, high)
+    else:
+        canvas.rect("met4", low, low, high, high)
+    return cell
+
+
+# array placement
+
+def mixed_column(nets, spare):
+    """Eight rows of one column shared by four weights of 4, 2, 1 and 1 (or a spare)."""
+    column = [None] * 8
+    for row in (0, 2, 5, 7):
+        column[row] = nets[0]
+    for row in (1, 6):
+        column[row] = nets[1]
+    if spare:
+        column[4], column[3] = nets[2], None
+    else:
+        column[3], column[4] = nets[2], nets[3]
+    return column
+
+
+def msb_pattern(nets):
+    """Common-centroid columns: 8 of the largest weight, 4, 2, then two shared columns."""
+    columns = {}
+    for index in (1, 3, 5, 7, 8, 10, 12, 14):
+        columns[index] = [nets[0]] * 8
+    for index in (0, 4, 11, 15):
+        columns[index] = [nets[1]] * 8
+    for index in (2, 13):
+        columns[index] = [nets[2]] * 8
+    columns[6] = mixed_column(nets[3:7], spare=False)
+    columns[9] = mixed_column(nets[3:6], spare=True)
+    return [columns[index] for index in range(16)]
+
+
+def lsb_pattern(nets):
+    columns = {}
+    for index in (1, 3, 4, 6):
+        columns[index] = [nets[0]] * 8
+    for index in (0, 7):
+        columns[index] = [nets[1]] * 8
+    columns[2] = mixed_column(nets[2:6], spare=False)
+    columns[5] = mixed_column(nets[2:5], spare=True)
+    return [columns[index] for index in range(8)]
+
+
+class Array:
+    """A pattern of units inside a ring of dummies, with its bottom-plate tracks and top mesh."""
+
+    def __init__(self, pattern, left, bottom, side):
+        self.left, self.bottom, self.side = left, bottom, side
+        inner_columns, inner_rows = len(pattern), len(pattern[0])
+        self.columns, self.rows = inner_columns + 2, inner_rows + 2
+        self.grid = [[None] * self.rows for _ in range(self.columns)]
+        for column in range(self.columns):
+            for row in range(self.rows):
+                inner = 0 < column < self.columns - 1 and 0 < row < self.rows - 1
+                self.grid[column][row] = pattern[column - 1][row - 1] if inner else None
+        self.tracks = {}
+        for column in range(self.columns):
+            nets = [net for net in dict.fromkeys(self.grid[column]) if net is not None]
+            nets.append("vssa")
+            assert len(nets) * TRACK_PITCH <= side
+            self.tracks[column] = {net: self.x(column) + 0.25 + TRACK_PITCH * k
+                                   for k, net in enumerate(nets)}
+
+    def x(self, column):
+        return self.left + column * PITCH_X
+
+    def y(self, row):
+        return self.bottom + row * PITCH_Y
+
+    def gap(self, column):
+        """Centre of the gap right of a column."""
+        return self.x(column) + self.side + (PITCH_X - self.side) / 2
+
+    @property
+    def right(self):
+        return self.x(self.columns - 1) + self.side
+
+    def net(self, column, row):
+        return self.grid[column][row] or "vssa"
+
+    def draw(self, canvas, unit, dummy, bus_y):
+        for column in range(self.columns):
+            for row in range(self.rows):
+                net = self.net(column, row)
+                cell = dummy if self.grid[column][row] is None else unit
+                canvas.place(cell, self.x(column), self.y(row), self.side)
+                track = self.tracks[column][net]
+                canvas.rect("via2", track - 0.1, self.y(row) - 0.35, track + 0.1, self.y(row) - 0.15)
+            for net, track in self.tracks[column].items():
+                rows = [row for row in range(self.rows) if self.net(column, row) == net]
+                canvas.rect("met2", track - 0.15, bus_y[net] - BUS_WIDTH,
+                            track + 0.15, self.y(max(rows)) - 0.06)
+                canvas.rect("via2", track - 0.1, bus_y[net] - 0.35, track + 0.1, bus_y[net] - 0.15)
+        self.mesh(canvas)
+
+    def mesh(self, canvas):
+        """Top plates: met4 bars along each row's runs of units, and down every inner gap."""
+        low, high = 1.5 - BAR / 2, 1.5 + BAR / 2
+        for row in range(1, self.rows - 1):
+            run = []
+            for column in range(self.columns):
+                if self.grid[column][row] is not None:
+                    run.append(column)
+                elif run:
+                    self.row_bar(canvas, run, row, low, high)
+                    run = []
+        for column in range(1, self.columns - 2):
+            canvas.rect("met4", self.gap(column) - BAR / 2, self.y(1) + low,
+                        self.gap(column) + BAR / 2, self.y(self.rows - 2) + high)
+
+    def row_bar(self, canvas, run, row, low, high):
+        """A run's bar reaches the gap bars at its ends, so that a lone unit is joined too."""
+        first, last = run[0], run[-1]
+        left = self.gap(first - 1) - BAR / 2 if first > 1 else self.x(first) + 0.1
+        right = self.gap(last) + BAR / 2 if last < self.columns - 2 else self.x(last) + self.side - 0.1
+        canvas.rect("met4", left, self.y(row) + low, right, self.y(row) + high)
+
+    def through_ring(self, canvas, column, y_from, y_to):
+        """A met4 bar down or up a gap, past the ring dummies."""
+        canvas.rect("met4", self.gap(column) - BAR / 2, min(y_from, y_to),
+                    self.gap(column) + BAR / 2, max(y_from, y_to))
+
+    def inner_gaps(self):
+        return [self.gap(column) for column in range(1, self.columns - 2)]
+
+    def all_gaps(self):
+        return [self.gap(column) for column in range(self.columns - 1)]
+
+
+# driver row
+
+class Rows:
+    """Heights of the driver row, from its lower edge up."""
+
+    def __init__(self, devices):
+        n_length = max([d["l"] for d in devices if "nfet" in d["model"]], default=0.15)
+        p_length = max([d["l"] for d in devices if "pfet" in d["model"]], default=0.15)
+        self.phi = (0.4, 0.8)
+        self.vssa = (1.3, 1.9)
+        self.ptap = (1.39, 1.81)
+        self.nmos = 2.3
+        self.nwell_low = self.nmos + 2 * CONTACT_ROW + n_length + 0.4
+        self.pmos = self.nwell_low + 0.25
+        p_top = self.pmos + 2 * CONTACT_ROW + p_length
+        self.p_top = p_top
+        self.n_top = self.nmos + 2 * CONTACT_ROW + n_length
+        self.vref = (p_top + 0.3, p_top + 0.9)
+        self.ntap = (self.vref[1] + 0.35, self.vref[1] + 0.77)
+        self.vdda = (self.ntap[0] - 0.1, self.ntap[1] + 0.1)
+        self.nwell_high = self.ntap[1] + 0.25
+        self.height = self.nwell_high
+
+
+def contact_row(canvas, x0, width, y):
+    """licons, li, mcons and a met1 strip along a source or drain row; returns the met1 span."""
+    count = max(1, int((width - 0.12 + 0.17) // 0.34))
+    start = x0 + (width - count * 0.17 - (count - 1) * 0.17) / 2
+    for k in range(count):
+        canvas.rect("licon", start + 0.34 * k, y + 0.06, start + 0.34 * k + 0.17, y + 0.23)
+    li_low, li_high = start - 0.08, start + 0.34 * (count - 1) + 0.25
+    canvas.rect("li", li_low, y + 0.06, li_high, y + 0.23)
+    mcons = max(1, int((li_high - li_low + 0.19) // 0.36))
+    first = (li_low + li_high) / 2 - (mcons * 0.17 + (mcons - 1) * 0.19) / 2
+    for k in range(mcons):
+        canvas.rect("mcon", first + 0.36 * k, y + 0.06, first + 0.36 * k + 0.17, y + 0.23)
+    return first - 0.06, first + 0.36 * (mcons - 1) + 0.23
+
+
+def gate_contact(canvas, x, y):
+    canvas.rect("poly", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    canvas.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    canvas.square("licon", x, y, 0.17)
+    canvas.rect("li", x - 0.085, y - 0.185, x + 0.085, y + 0.185)
+    canvas.square("mcon", x, y, 0.17)
+    canvas.square("met1", x, y, 0.32)
+    canvas.square("via1", x, y, 0.15)
+
+
+def transistor(canvas, device, x0, y, pad_x, drain_at_top):
+    """A single finger across x; returns the met1 spans of source and drain and the gate centre."""
+    width, length = device["w"], device["l"]
+    canvas.rect("diff", x0, y, x0 + width, y + 2 * CONTACT_ROW + length)
+    gate_y = y + CONTACT_ROW
+    canvas.rect("poly", pad_x, gate_y, x0 + width + 0.13, gate_y + length)
+    centre = gate_y + length / 2
+    gate_contact(canvas, pad_x, centre)
+    low_row = contact_row(canvas, x0, width, y)
+    high_row = contact_row(canvas, x0, width, gate_y + length)
+    marker = THRESHOLD_MARKERS.get(device["model"])
+    if marker:
+        canvas.rect(marker, x0 - 0.18, y - 0.18, x0 + width + 0.18, y + 2 * CONTACT_ROW + length + 0.18)
+    if drain_at_top:
+        return dict(source=(low_row, y), drain=(high_row, gate_y + length), gate=centre)
+    return dict(source=(high_row, gate_y + length), drain=(low_row, y), gate=centre)
+
+
+def slice_width(pair):
+    """Widest device and the room left of it for one or two gate lines."""
+    widest = max(device["w"] for device in pair.values())
+    separate = len(pair) == 2 and pair["up"]["gate"] != pair["down"]["gate"]
+    return widest, 1.5 if separate else 0.9
+
+
+def driver_slice(canvas, rows, pair, out_x, target_y):
+    """Pull-up over pull-down, gates down to the row's lower edge, drain up a met2 line."""
+    widest, _ = slice_width(pair)
+    x0 = out_x - widest - 0.5
+    up, down = pair.get("up"), pair.get("down")
+    shared = up and down and up["gate"] == down["gate"]
+    gates = []
+    drains = []
+    if down:
+        pad = x0 - 0.6
+        n = transistor(canvas, down, x0, rows.nmos, pad, drain_at_top=True)
+        (low, high), y = n["source"]
+        canvas.rect("met1", low, rows.vssa[1] - 0.1, high, y + 0.26)
+        (low, high), y = n["drain"]
+        canvas.rect("met1", low, y + 0.03, out_x + 0.15, y + 0.26)
+        drains.append(y + 0.145)
+        gates.append((down["gate"], pad, n["gate"]))
+    if up:
+        pad = x0 - 0.6 if shared or not down else x0 - 1.2
+        p = transistor(canvas, up, x0, rows.pmos, pad, drain_at_top=False)
+        (low, high), y = p["source"]
+        canvas.rect("met1", low, y + 0.03, high, rows.vref[0] + 0.1)
+        (low, high), y = p["drain"]
+        canvas.rect("met1", low, y + 0.03, out_x + 0.15, y + 0.26)
+        drains.append(y + 0.145)
+        gates.append((up["gate"], pad, p["gate"]))
+    canvas.rect("met1", out_x - 0.15, min(drains) - 0.16, out_x + 0.15, max(drains) + 0.16)
+    via_y = (min(drains) + max(drains)) / 2
+    canvas.square("via1", out_x, via_y, 0.15)
+    canvas.rect("met2", out_x - 0.15, via_y - 0.16, out_x + 0.15, target_y)
+
+    lines = {}
+    for net, pad, centre in gates:
+        lines[net] = (pad, max(centre, lines.get(net, (pad, centre))[1]))
+    for net, (pad, top) in lines.items():
+        canvas.rect("met2", pad - 0.15, 0, pad + 0.15, top + 0.16)
+        if net == "phi_tb":
+            canvas.square("via1", pad, sum(rows.phi) / 2, 0.15)
+            canvas.rect("met1", pad - 0.16, rows.phi[0], pad + 0.16, rows.phi[1])
+        else:
+            canvas.label("met2", net, pad, 0.2)
+
+
+def vssa_tie(canvas, rows, x, target_y):
+    canvas.square("via1", x, sum(rows.vssa) / 2, 0.15)
+    canvas.rect("met2", x - 0.15, rows.vssa[0] + 0.1, x + 0.15, target_y)
+
+
+def rails(canvas, rows, left, right):
+    canvas.rect("met1", left, rows.phi[0], right, rows.phi[1])
+    canvas.rect("met1", left, rows.vssa[0], right, rows.vssa[1])
+    canvas.rect("met1", left, rows.vref[0], right, rows.vref[1])
+    canvas.rect("met1", left, rows.vdda[0], right, rows.vdda[1])
+    canvas.rect("nwell", left, rows.nwell_low, right, rows.nwell_high)
+    canvas.rect("nsdm", left, rows.nmos - 0.125, right, rows.n_top + 0.125)
+    canvas.rect("psdm", left, rows.pmos - 0.125, right, rows.p_top + 0.125)
+    for (low, high), tap_implant in ((rows.ptap, "psdm"), (rows.ntap, "nsdm")):
+        canvas.rect("tap", left + 0.2, low, right - 0.2, high)
+        canvas.rect(tap_implant, left + 0.075, low - 0.125, right - 0.075, high + 0.125)
+        middle = (low + high) / 2
+        count = int((right - left - 0.8) // 0.6) + 1
+        for k in range(count):
+            x = left + 0.4 + 0.6 * k
+            canvas.square("licon", x + 0.085, middle, 0.17)
+            canvas.square("mcon", x + 0.085, middle, 0.17)
+        canvas.rect("li", left + 0.32, middle - 0.085, left + 0.4 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+    canvas.label("met1", "phi_tb", left + 1, sum(rows.phi) / 2)
+    canvas.label("met1", "vssa", left + 1, sum(rows.vssa) / 2)
+    canvas.label("met1", "vref", left + 1, sum(rows.vref) / 2)
+    canvas.label("met1", "vdda", left + 1, sum(rows.vdda) / 2)
+
+
+def place_slices(slices, gaps, left_limit):
+    """Gives each slice the first free gap for its drain line, left to right."""
+    placed, edge = [], left_limit
+    gaps = sorted(gaps)
+    for name, widest, margin, wanted in slices:
+        for gap in gaps:
+            if wanted and gap not in wanted:
+                continue
+            if gap - widest - 0.5 - margin >= edge:
+                placed.append((name, gap))
+                edge = gap + 0.45 + 0.3
+                break
+        else:
+            raise SystemExit(f"layout: no room for the driver of {name}")
+    return placed
+
+
+# wiring
+
+def buses(canvas, nets, top, left, right, labelled):
+    """Horizontal met3 bottom-plate buses, one per net, top to bottom."""
+    y = {}
+    for k, net in enumerate(nets):
+        high = top - k * BUS_PITCH
+        canvas.rect("met3", left, high - BUS_WIDTH, right, high)
+        y[net] = high
+        if labelled(net):
+            canvas.label("met3", net, left + 0.5, high - BUS_WIDTH / 2)
+    return y
+
+
+def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
+    top_net, lsb_net = f"top_{side}", f"lsb_{side}"
+    counts = {}
+    for cap in caps:
+        if cap["bottom"] != top_net:
+            counts.setdefault((cap["top"], cap["bottom"]), 0)
+            counts[(cap["top"], cap["bottom"])] += 1
+    msb_nets = sorted([b for (t, b) in counts if t == top_net], key=lambda b: -counts[(top_net, b)])
+    lsb_nets = sorted([b for (t, b) in counts if t == lsb_net], key=lambda b: -counts[(lsb_net, b)])
+    assert [counts[(top_net, b)] for b in msb_nets] == [64, 32, 16, 8, 4, 2, 1]
+    assert [counts[(lsb_net, b)] for b in lsb_nets] == [32, 16, 8, 4, 2, 1]
+
+    y0, s = geometry["array_bottom"], geometry["side"]
+    lsb = Array(lsb_pattern(lsb_nets), 0, y0, s)
+    bridge = geometry["bridge"]
+    bridge_x = lsb.right + PITCH_X - s
+    msb = Array(msb_pattern(msb_nets), geometry["msb_left"], y0, s)
+
+    pairs = {}
+    for device in devices:
+        role = "up" if device["source"] == "vref" else "down"
+        pairs.setdefault(device["drain"], {})[role] = device
+    bus_top = y0 - 1.5
+    for array, nets, reset in ((lsb, lsb_nets, lsb_net), (msb, msb_nets, top_net)):
+        order = ["vssa"] + nets
+        # the lsb buses reach two pitches past the array for drain lines clear of its tracks
+        spare_gaps = [array.x(0) - (PITCH_X - s) / 2 - PITCH_X * k for k in (0, 1)] if array is lsb else []
+        bus_y = buses(canvas, order, bus_top, min([array.x(0)] + spare_gaps) - 0.3, array.right,
+                      lambda net: net in ports)
+        array.draw(canvas, unit, dummy, bus_y)
+        lowest = bus_top - (len(order) - 1) * BUS_PITCH - BUS_WIDTH
+
+        slices = [("vssa", 0.0, 0.6, None)]
+        slices += [(net, *slice_width(pairs[net]), None) for net in nets]
+        slices.append((reset, *slice_width(pairs[reset]), array.inner_gaps()))
+        gaps = spare_gaps + array.all_gaps()
+        placed = place_slices(slices, gaps, min(gaps) - 2.5)
+        for net, gap in placed:
+            if net == "vssa":
+                vssa_tie(canvas, rows, gap, bus_y["vssa"] - 0.05)
+                canvas.square("via2", gap, bus_y["vssa"] - 0.25, 0.2)
+                continue
+            if net == reset:
+                # up to a via stack under the buses, then met4 into the mesh past the ring
+                stack = lowest - 0.8
+                driver_slice(canvas, rows, pairs[net], gap, stack + 0.2)
+                canvas.square("via2", gap, stack, 0.2)
+                canvas.rect("met3", gap - 0.25, stack - 0.25, gap + 0.25, stack + 0.25)
+                canvas.square("via3", gap, stack, 0.2)
+                array.through_ring(canvas, array.all_gaps().index(gap), stack - 0.2,
+                                   array.y(1) + 1.5)
+                continue
+            driver_slice(canvas, rows, pairs[net], gap, bus_y[net] - 0.05)
+            canvas.square("via2", gap, bus_y[net] - 0.25, 0.2)
+
+    # bridge: lsb_x on capm, top_x on the plate, joined to each mesh across the rings
+    centre_y = lsb.y(4) + 3.65
+    bridge_y = snap(centre_y - bridge / 2)
+    canvas.rect("capm", bridge_x, bridge_y, bridge_x + bridge, bridge_y + bridge)
+    canvas.rect("met3", bridge_x - 0.14, bridge_y - 0.14, bridge_x + bridge + 0.9, bridge_y + bridge + 0.14)
+    positions = via_array(bridge)
+    for x in positions:
+        for y in positions:
+            canvas.rect("via3", bridge_x + x, bridge_y + y, bridge_x + x + 0.2, bridge_y + y + 0.2)
+    canvas.rect("met4", bridge_x + positions[0] - 0.1, bridge_y + positions[0] - 0.1,
+                bridge_x + positions[-1] + 0.3, bridge_y + positions[-1] + 0.3)
+    canvas.square("via3", bridge_x + bridge + 0.65, centre_y, 0.2)
+    canvas.rect("met4", lsb.gap(lsb.columns - 3) - BAR / 2, centre_y - BAR / 2,
+                bridge_x + 1.0, centre_y + BAR / 2)
+    canvas.rect("met4", bridge_x + bridge + 0.485, centre_y - BAR / 2,
+                msb.gap(1) + BAR / 2, centre_y + BAR / 2)
+    canvas.label("met4", lsb_net, lsb.gap(3), lsb.y(4) + 1.5)
+
+    # top plate out past the upper ring
+    exit_column = msb.columns // 2 - 1
+    pad_y = msb.y(msb.rows - 1) + s + 2.0
+    msb.through_ring(canvas, exit_column, msb.y(msb.rows - 2) + 1.5, pad_y + 1.0)
+    canvas.rect("met4", msb.gap(exit_column) - 1.0, pad_y, msb.gap(exit_column) + 1.0, pad_y + 2.0)
+    canvas.label("met4", top_net, msb.gap(exit_column), pad_y + 1.0)
+    return msb.right
+
+
+def main():
+    devices, caps, ports, side = load_netlist()
+    bridge = max(cap["w"] for cap in caps if cap["bottom"].startswith("top_"))
+    rows = Rows(devices)
+
+    library = gdstk.Library("lepdithersar", unit=1e-6, precision=1e-9)
+    top = library.new_cell("dac")
+    unit = unit_cell("dac_unit", side, dummy=False)
+    dummy = unit_cell("dac_dummy", side, dummy=True)
+    library.add(unit, dummy)
+
+    bus_rows = 8
+    geometry = dict(side=side, bridge=bridge,
+                    array_bottom=rows.height + 3.0 + 1.5 + bus_rows * BUS_PITCH)
+    lsb_right = 9 * PITCH_X + side
+    bridge_x = lsb_right + PITCH_X - side
+    geometry["msb_left"] = math.ceil((bridge_x + bridge + 0.9 + 1.4) / 0.05) * 0.05
+    msb_right = geometry["msb_left"] + 17 * PITCH_X + side
+    axis = msb_right + 1.5
+
+    for name, mirror in (("p", None), ("n", axis)):
+        canvas = Canvas(top, mirror)
+        drive_side(canvas, rows, [d for d in devices if side_of(d) == name],
+                   caps, ports, unit, dummy, name, geometry)
+    rails(Canvas(top), rows, -PITCH_X - 2.5, 2 * axis + PITCH_X + 2.5)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+    width, height = (top.bounding_box()[1][k] - top.bounding_box()[0][k] for k in (0, 1))
+    print(f"layout: {OUTPUT.relative_to(ROOT)}, {width:.1f} um x {height:.1f} um")
+
+
+def side_of(device):
+    net = device["drain"]
+    return "p" if net in ("top_p", "lsb_p") or net.startswith("bp") or net.endswith("_p") else "n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
