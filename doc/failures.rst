@@ -30,7 +30,7 @@ Converter runs took 60 s a frame
 A frame took 49 s and CI 68 minutes
    Cause: the sparse solver at reltol 1e-5, and the 25.5 frames of supply_ripple in one run.
    Fix: KLU at reltol 5e-5, and the quiet run and the two ripple phases of supply_ripple as three runs side by side (9.5 frames each).
-   Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic, four of them at once, gave 49.1 s a frame at the old settings and 23.5 s at the new.
+   Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic, with five runs on the machine at once, gave 49.1 s a frame at the old settings and 23.5 s at the new.
 
 Codes moved by 1/8 LSB with KLU at reltol 1e-4
    Cause: the clock edge kicks the top plates about 1 mV differentially for the first 2 ns of a decision, against the opposite sign of the real input, so a decision 0.2 LSB from its threshold is decided by that race.
