@@ -120,8 +120,8 @@ def driver(name, net, gate, up, down):
 
 
 def dac():
-    lines = ["* enable", "xinv_en en en_inv vdda vssa dac_inv",
-              "xbuf_en en_inv en_buf vdda vssa dac_inv", ""]
+    lines = ["xinv_en en en_inv vdda vssa dac_inv",
+             "xbuf_en en_inv en_buf vdda vssa dac_inv", ""]
 
     lines += [
         "* top plate and lsb node reset",
@@ -204,8 +204,7 @@ def split(lines):
         words = line.split()
         if words and words[-1] in LOGIC_CELLS:
             logic.append(words)
-        elif not line.startswith("* enable") and not line.startswith("xinv_en") \
-                and not line.startswith("xbuf_en"):
+        else:
             drawn.append(line)
 
     def nets(entries):
