@@ -142,7 +142,7 @@ The whole of `.ci/run` took 23.5 minutes (1410 s) on 8 cores in a clean clone, a
 
 ## Use
 
-The converter at typical, one DC-code run and one extended-mode run side by side, with the DAC drawn and extracted first:
+The converter at typical, one DC-code run and one extended-mode run side by side, with the DAC drawn and extracted first (10.6 minutes in a clean clone on this machine):
 
     make typical
 
