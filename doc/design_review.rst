@@ -75,7 +75,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - A frame cost about 100 s and CI 68 of its 120 minutes, 58 of them in the single 25.5-frame run of supply_ripple.
      - serious
      - KLU at reltol 5e-5, chosen from runs side by side that kept every code of dc_codes, extended_step and supply_ripple, and supply_ripple as three runs of 9.5 frames side by side.
-     - The frame time and CI time in the README (23.5 s a frame against 49.1 s, side by side, and 23.5 minutes for .ci/run), and the entries "A frame took 49 s and CI 68 minutes" and "Codes moved by 1/8 LSB with KLU at reltol 1e-4" in doc/failures.rst.
+     - The frame time and CI time in the README (23.5 s a frame against 49.1 s, side by side, and 28.8 minutes for .ci/run), and the entries "A frame took 49 s and CI 68 minutes" and "Codes moved by 1/8 LSB with KLU at reltol 1e-4" in doc/failures.rst.
    * - 12
      - The older cap_mim_m3_1 card gives six times the mismatch of the continuous models that the sign-off simulates.
      - minor

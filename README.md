@@ -138,7 +138,7 @@ doc/crossings.rst holds the block benches at six crossings outside the sign-off 
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
 Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC, with five runs on the machine at once, took 23.5 s a frame at those settings and 49.1 s with the sparse solver at reltol 1e-5.
-The whole of `.ci/run` took 23.5 minutes (1410 s) on 8 cores in a clean clone, about 3 minutes of them for signoff/dac.toml.
+The whole of `.ci/run` took 28.8 minutes (1729 s) on 8 cores in a clean clone of the final design, about 3.5 minutes of them for signoff/dac.toml, and 23.5 minutes in an earlier clean clone whose configuration listed the same benches in another order. Both runs gave the same figures.
 
 ## Use
 
