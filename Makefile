@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/lepdithersar.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl layout python test typical signoff mismatch crossings clean
+.PHONY: all rtl layout python test typical signoff mismatch crossings flow logic records clean
 
 all: rtl layout
 
@@ -25,7 +25,7 @@ python: build/python.stamp
 
 build/python.stamp:
 	mkdir -p build
-	$(PYTHON) -m pip install -q pytest gdstk
+	$(PYTHON) -m pip install -q pytest gdstk numpy
 	touch $@
 
 test: python
@@ -45,6 +45,23 @@ mismatch: all
 # block benches once at the crossings outside the sign-off corners, results in build/crossings/spec
 crossings: layout
 	signoff run crossings/crossings.toml -j 3 --out build/crossings
+
+# stock openroad flow of the logic, results in build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# logic bench and reset test on the rtl and its netlist, results in build/logic
+logic:
+	$(PYTHON) -m lepdithersar.logic
+
+# the model at each corner on the extracted dac: full dnl and inl, extended transfer and
+# spectra in doc/records.rst and its plots
+records: all
+	$(PYTHON) -m pip install -q matplotlib
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --samples 0 --out build/records/$$corner || exit 1; \
+	done
+	$(PYTHON) -m lepdithersar.records build/records doc
 
 clean:
 	rm -rf build

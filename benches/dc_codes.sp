@@ -1,41 +1,4 @@
 lepdithersar dc codes, native mode, eight inputs across the range
 .include adc_fixture.spice
-
-* frame 0 settles the converter, frames 1 to 8 convert the inputs
-* each new input is applied in the previous frame, after its sample
-* the inputs sit at the centres of codes 12 + 143 k, (code - 511.5) vref/504, away from every edge
-vdiff vd_src 0 pwl(0 -1.189286 {20*tclk} -1.189286 {20*tclk+20n} -0.848810
-+ {34*tclk} -0.848810 {34*tclk+20n} -0.508333 {48*tclk} -0.508333 {48*tclk+20n} -0.167857
-+ {62*tclk} -0.167857 {62*tclk+20n} 0.172619 {76*tclk} 0.172619 {76*tclk+20n} 0.513095
-+ {90*tclk} 0.513095 {90*tclk+20n} 0.853571 {104*tclk} 0.853571 {104*tclk+20n} 1.194048)
-vmode mode_src 0 0
-vripple ripple 0 0
-
-.control
-set num_threads=1
-save v(code) v(vd_src) v(xadc.xdac.lsb_p) v(xadc.xdac.lsb_n)
-tran 2n 95.7u 0 20n
-let k = 1
-while k <= 8
-  let t_sample = (14*k + 4)*period
-  let t_read = (14*k + 21)*period
-  let input = -9
-  let code_read = -1
-  meas tran input find v(vd_src) at=$&t_sample
-  meas tran code_read find v(code) at=$&t_read
-  echo "input_$&k = $&input"
-  echo "code_$&k = $&code_read"
-  let k = k + 1
-end
-meas tran lsb_p_min min v(xadc.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_p_max max v(xadc.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_n_min min v(xadc.xdac.lsb_n) from=10u to=95.7u
-meas tran lsb_n_max max v(xadc.xdac.lsb_n) from=10u to=95.7u
-compose lsb_low values $&lsb_p_min $&lsb_n_min
-compose lsb_high values $&lsb_p_max $&lsb_n_max
-let lsb_min_v = vecmin(lsb_low)
-let lsb_max_v = vecmax(lsb_high)
-echo "lsb_min_v = $&lsb_min_v"
-echo "lsb_max_v = $&lsb_max_v"
-.endc
+.include dc_codes.spice
 .end

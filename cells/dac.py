@@ -43,8 +43,8 @@ LOGIC_CELLS = ("dac_inv", "dac_nand2", "dac_nor2")
 # lsb_x load in units, for a bridge of 1 + cp/63 units. the extracted layout puts 0.9 units
 # (17.5 fF, mostly to vssa) on lsb_x. the rest covers plate fringe: the bit-3 unit, which the
 # lsb_section_ratio is taken against, carries 0.2 fF more than an lsb-section unit, and the
-# bridge 0.2 fF less. set so that the ratio reads 1.000 on the extracted dac at tt.
-BRIDGE_PARASITIC_UNITS = 2.0
+# bridge 0.2 fF less. set so that the ratio reads 0.999 on the extracted dac at tt.
+BRIDGE_PARASITIC_UNITS = 2.2
 
 
 def number(value):

@@ -26,8 +26,16 @@ THRESHOLD_MARKERS = {"pfet_01v8_lvt": "lvtn", "pfet_01v8_hvt": "hvtp"}
 PITCH_X = 4.5
 PITCH_Y = 4.8
 TAB = 0.42
-TRACK_PITCH = 0.5
 BAR = 0.6
+
+# bottom-plate tracks in met1 under a vssa met2 sheet. the pitch is 0.62 um so that the cut
+# around one track's pad, at the 0.28 um spacing of wide met2, leaves the next track covered.
+TRACK_PITCH = 0.62
+TRACK_WIDTH = 0.32
+PAD = 0.185
+WIDE_SPACE = 0.28
+CUT = TRACK_WIDTH / 2 + WIDE_SPACE
+RESET_OFFSET = 0.6
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
 CONTACT_ROW = 0.29
@@ -175,10 +183,10 @@ class Array:
         self.tracks = {}
         for column in range(self.columns):
             nets = [net for net in dict.fromkeys(self.grid[column]) if net is not None]
-            nets.append("vssa")
             assert len(nets) * TRACK_PITCH <= side
-            self.tracks[column] = {net: self.x(column) + 0.25 + TRACK_PITCH * k
-                                   for k, net in enumerate(nets)}
+            first = self.x(column) + (side - (len(nets) - 1) * TRACK_PITCH) / 2
+            self.tracks[column] = {net: first + TRACK_PITCH * k for k, net in enumerate(nets)}
+            self.tracks[column]["vssa"] = self.x(column) + 0.25
 
     def x(self, column):
         return self.left + column * PITCH_X
@@ -206,11 +214,41 @@ class Array:
                 track = self.tracks[column][net]
                 canvas.rect("via2", track - 0.1, self.y(row) - 0.35, track + 0.1, self.y(row) - 0.15)
             for net, track in self.tracks[column].items():
-                rows = [row for row in range(self.rows) if self.net(column, row) == net]
-                canvas.rect("met2", track - 0.15, bus_y[net] - BUS_WIDTH,
-                            track + 0.15, self.y(max(rows)) - 0.06)
+                if net != "vssa":
+                    rows = [row for row in range(self.rows) if self.net(column, row) == net]
+                    self.track(canvas, track, bus_y[net], rows)
                 canvas.rect("via2", track - 0.1, bus_y[net] - 0.35, track + 0.1, bus_y[net] - 0.15)
+        self.shield(canvas, bus_y["vssa"] - BUS_WIDTH)
         self.mesh(canvas)
+
+    def track(self, canvas, x, bus, rows):
+        """A met1 track, with a met2 pad under its bus and under each of its units."""
+        # a track sees the top plates only at its own pads, one per unit. with met2 tracks, or
+        # met1 tracks under strips across the row gaps alone, every row a track passed added
+        # top-plate fringe, and a lone bit-3 unit high in a shared column read 1.6 % heavier
+        # than a bit-9 unit.
+        half = TRACK_WIDTH / 2
+        pads = [bus - 0.25] + [self.y(row) - 0.25 for row in rows]
+        for centre in pads:
+            canvas.rect("met2", x - half, centre - PAD, x + half, centre + PAD)
+            canvas.rect("via1", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
+        canvas.rect("met1", x - half, pads[0] - 0.16, x + half, pads[-1] + 0.16)
+
+    def shield(self, canvas, low):
+        """A vssa met2 sheet from the vssa bus to the top of the array, cut around each pad."""
+        left, right = self.x(0) - 0.14, self.right + 0.14
+        edge = low
+        for row in range(1, self.rows - 1):
+            centre = self.y(row) - 0.25
+            band_low, band_high = centre - PAD - WIDE_SPACE, centre + PAD + WIDE_SPACE
+            canvas.rect("met2", left, edge, right, band_low)
+            cuts = sorted(self.tracks[column][self.grid[column][row]]
+                          for column in range(self.columns) if self.grid[column][row])
+            edges = [left] + [x + sign * CUT for x in cuts for sign in (-1, 1)] + [right]
+            for first, last in zip(edges[::2], edges[1::2]):
+                canvas.rect("met2", first, band_low, last, band_high)
+            edge = band_high
+        canvas.rect("met2", left, edge, right, self.y(self.rows - 1) + self.side)
 
     def mesh(self, canvas):
         """Top plates: met4 bars along each row's runs of units, and down every inner gap."""
@@ -223,24 +261,35 @@ class Array:
                 elif run:
                     self.row_bar(canvas, run, row, low, high)
                     run = []
-        for column in range(1, self.columns - 2):
-            canvas.rect("met4", self.gap(column) - BAR / 2, self.y(1) + low,
-                        self.gap(column) + BAR / 2, self.y(self.rows - 2) + high)
+
+        # a bar down every gap, beside the ring too and over the whole height of the units, so
+        # that each unit's bottom plate sees the same top-plate metal. with bars only between
+        # inner columns, the units of the edge columns lost 5 % of their fringe to the top
+        # plate, and bit 8 read 0.6 lsb light on the extracted dac.
+        margin = (PITCH_Y - self.side) / 2
+        for column in range(self.columns - 1):
+            canvas.rect("met4", self.gap(column) - BAR / 2, self.y(1) - margin,
+                        self.gap(column) + BAR / 2, self.y(self.rows - 2) + self.side + margin)
 
     def row_bar(self, canvas, run, row, low, high):
         """A run's bar reaches the gap bars at its ends, so that a lone unit is joined too."""
         first, last = run[0], run[-1]
-        left = self.gap(first - 1) - BAR / 2 if first > 1 else self.x(first) + 0.1
-        right = self.gap(last) + BAR / 2 if last < self.columns - 2 else self.x(last) + self.side - 0.1
-        canvas.rect("met4", left, self.y(row) + low, right, self.y(row) + high)
+        canvas.rect("met4", self.gap(first - 1) - BAR / 2, self.y(row) + low,
+                    self.gap(last) + BAR / 2, self.y(row) + high)
 
     def through_ring(self, canvas, column, y_from, y_to):
         """A met4 bar down or up a gap, past the ring dummies."""
         canvas.rect("met4", self.gap(column) - BAR / 2, min(y_from, y_to),
                     self.gap(column) + BAR / 2, max(y_from, y_to))
 
-    def inner_gaps(self):
-        return [self.gap(column) for column in range(1, self.columns - 2)]
+    def side_entry(self, canvas, x, y_from):
+        """A met4 bar up beside the ring, then in along the lowest ring gap to the last gap bar."""
+        middle = (self.y(0) + self.side - 0.1 + self.y(1) - TAB) / 2
+        canvas.rect("met4", x - BAR / 2, y_from, x + BAR / 2, middle + BAR / 2)
+        canvas.rect("met4", self.gap(self.columns - 2) - BAR / 2, middle - BAR / 2,
+                    x + BAR / 2, middle + BAR / 2)
+        canvas.rect("met4", self.gap(self.columns - 2) - BAR / 2, middle - BAR / 2,
+                    self.gap(self.columns - 2) + BAR / 2, self.y(1))
 
     def all_gaps(self):
         return [self.gap(column) for column in range(self.columns - 1)]
@@ -411,12 +460,12 @@ def place_slices(slices, gaps, left_limit):
 
 # wiring
 
-def buses(canvas, nets, top, left, right, labelled):
+def buses(canvas, nets, top, left, right, inner_right, labelled):
     """Horizontal met3 bottom-plate buses, one per net, top to bottom."""
     y = {}
     for k, net in enumerate(nets):
         high = top - k * BUS_PITCH
-        canvas.rect("met3", left, high - BUS_WIDTH, right, high)
+        canvas.rect("met3", left, high - BUS_WIDTH, right if net == "vssa" else inner_right, high)
         y[net] = high
         if labelled(net):
             canvas.label("met3", net, left + 0.5, high - BUS_WIDTH / 2)
@@ -451,14 +500,14 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
         # the lsb buses reach two pitches past the array for drain lines clear of its tracks
         spare_gaps = [array.x(0) - (PITCH_X - s) / 2 - PITCH_X * k for k in (0, 1)] if array is lsb else []
         bus_y = buses(canvas, order, bus_top, min([array.x(0)] + spare_gaps) - 0.3, array.right,
-                      lambda net: net in ports)
+                      array.x(array.columns - 2) + s, lambda net: net in ports)
         array.draw(canvas, unit, dummy, bus_y)
-        lowest = bus_top - (len(order) - 1) * BUS_PITCH - BUS_WIDTH
 
         slices = [("vssa", 0.0, 0.6, None)]
         slices += [(net, *slice_width(pairs[net]), None) for net in nets]
-        slices.append((reset, *slice_width(pairs[reset]), array.inner_gaps()))
-        gaps = spare_gaps + array.all_gaps()
+        outside = array.right + RESET_OFFSET
+        slices.append((reset, *slice_width(pairs[reset]), [outside]))
+        gaps = spare_gaps + array.all_gaps() + [outside]
         placed = place_slices(slices, gaps, min(gaps) - 2.5)
         for net, gap in placed:
             if net == "vssa":
@@ -466,14 +515,15 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
                 canvas.square("via2", gap, bus_y["vssa"] - 0.25, 0.2)
                 continue
             if net == reset:
-                # up to a via stack under the buses, then met4 into the mesh past the ring
-                stack = lowest - 0.8
+                # the reset line rises past the end of the buses and enters the mesh along the
+                # lowest ring gap. a met4 bar across the buses put 0.12 to 0.16 fF of every
+                # bottom net on the top plate, 13 % of a unit for bit 3.
+                stack = bus_top - BUS_WIDTH / 2
                 driver_slice(canvas, rows, pairs[net], gap, stack + 0.2)
                 canvas.square("via2", gap, stack, 0.2)
                 canvas.rect("met3", gap - 0.25, stack - 0.25, gap + 0.25, stack + 0.25)
                 canvas.square("via3", gap, stack, 0.2)
-                array.through_ring(canvas, array.all_gaps().index(gap), stack - 0.2,
-                                   array.y(1) + 1.5)
+                array.side_entry(canvas, gap, stack - 0.3)
                 continue
             driver_slice(canvas, rows, pairs[net], gap, bus_y[net] - 0.05)
             canvas.square("via2", gap, bus_y[net] - 0.25, 0.2)
@@ -490,10 +540,14 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
     canvas.rect("met4", bridge_x + positions[0] - 0.1, bridge_y + positions[0] - 0.1,
                 bridge_x + positions[-1] + 0.3, bridge_y + positions[-1] + 0.3)
     canvas.square("via3", bridge_x + bridge + 0.65, centre_y, 0.2)
-    canvas.rect("met4", lsb.gap(lsb.columns - 3) - BAR / 2, centre_y - BAR / 2,
+
+    # both bars stop at the gap bar beside the ring. carried on over the row gap of the first
+    # inner column, each put 0.19 fF more on the bit of that column (bit 8, and b1 behind
+    # the bridge).
+    canvas.rect("met4", lsb.gap(lsb.columns - 2) - BAR / 2, centre_y - BAR / 2,
                 bridge_x + 1.0, centre_y + BAR / 2)
     canvas.rect("met4", bridge_x + bridge + 0.485, centre_y - BAR / 2,
-                msb.gap(1) + BAR / 2, centre_y + BAR / 2)
+                msb.gap(0) + BAR / 2, centre_y + BAR / 2)
     canvas.label("met4", lsb_net, lsb.gap(3), lsb.y(4) + 1.5)
 
     # top plate out past the upper ring

@@ -1,11 +1,9 @@
 """Supply-ripple bench: the quiet supply and two ripple phases, run side by side."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-from . import conversion
+from . import conversion, spice
 from .runlog import RunLogError, codes, read_values, report
 
 INPUTS = 8
@@ -21,20 +19,10 @@ CONDITIONS = (
 
 
 def deck(name, ripple_pp, ripple_start, root, header, netlist, pdk_root):
-    kit_cells = f"{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    logic = f"{root}/build/rtl/sar_logic.vvp"
-    return "\n".join([
-        f"lepdithersar supply ripple, {name}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/cells/lepdithersar.spice",
-        f".include {kit_cells}",
-        f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
-        f".include {root}/benches/adc_circuit.spice",
-        f".param ripple_pp={ripple_pp:g} ripple_start={ripple_start:g}",
-        f".include {root}/benches/supply_ripple.spice",
-        "",
-    ])
+    return spice.converter_deck(
+        f"lepdithersar supply ripple, {name}", header, netlist, pdk_root, root,
+        [f".param ripple_pp={ripple_pp:g} ripple_start={ripple_start:g}",
+         f".include {root}/benches/supply_ripple.spice"])
 
 
 def figures(logs):
@@ -59,39 +47,15 @@ def figures(logs):
     return result
 
 
-def run(folder, texts):
-    """Runs the decks at once, one ngspice each, and returns their logs."""
-    runs = {}
-    for name, text in texts.items():
-        place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(text)
-        log = open(place / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in runs.items():
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
-    if failed:
-        raise RunLogError(f"ngspice failed in {', '.join(failed)}")
-    return {name: (folder / name / "run.log").read_text() for name in texts}
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        pdk_root = os.environ["PDK_ROOT"]
-    except KeyError as missing:
-        print(f"supply_ripple: {missing} is not set", file=sys.stderr)
-        return 1
-    root = Path.cwd()
-    texts = {name: deck(name, pp, start, root, header, netlist, pdk_root)
-             for name, pp, start in CONDITIONS}
-    return report("supply_ripple", lambda: figures(run(folder, texts)))
+    def compute():
+        folder, header, netlist, pdk_root = spice.environment()
+        root = Path.cwd()
+        texts = {name: deck(name, pp, start, root, header, netlist, pdk_root)
+                 for name, pp, start in CONDITIONS}
+        return figures(spice.run(folder, texts))
+
+    return report("supply_ripple", compute)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from lepdithersar import linearity
 
 LSB = linearity.LSB_V
 INPUTS = [linearity.code_centre_v(code) for code in linearity.DC_TEST_CODES]
-DECK = Path(__file__).resolve().parents[1] / "benches" / "dc_codes.sp"
+DECK = Path(__file__).resolve().parents[1] / "benches" / "dc_codes.spice"
 
 
 def quantize(v, lsb=LSB, shift=512):

@@ -1,0 +1,142 @@
+.. doc/datasheet.rst is written from this template by python3 -m lepdithersar.datasheet; edit the template
+
+lepdithersar datasheet
+======================
+
+lepdithersar is a differential 10-bit, 100 kS/s successive-approximation ADC on SKY130 for the housekeeping channel of a power-management chip.
+Its extended mode holds one sample for four conversions and shifts the capacitor DAC by 1/2, 1/4 and 1/8 LSB in a binary search, which gives a 13-bit code at 25 kS/s.
+The input is sampled on the bottom plates of the DAC's six largest bits with the top plates held at the reference, so the converted range does not depend on the top-plate parasitics.
+There is no trim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - differential input, +-1.2 V at 0.9 V common mode
+   * - vref
+     - in
+     - 1.2 V reference, the charge source of the DAC
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.62 V to 1.98 V
+   * - vddd, vssd
+     - supply
+     - logic supply, same range
+   * - clk
+     - in
+     - 1.4 MHz conversion clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - mode
+     - in
+     - 0 native, 1 extended; taken at the first frame of each output sample
+   * - code[12:0]
+     - out
+     - offset binary, rising with vinp - vinn; the native code is in code[9:0] with code[12:10] = 0
+   * - done
+     - out
+     - high for one clock each time a result is registered, also when the code is unchanged
+
+Transfer
+--------
+
+With vd = vinp - vinn and LSB = vref/504 = 2.381 mV, the ideal transfer is code10 = floor(512 + vd/LSB) and code13 = floor(4096 + 8 vd/LSB), clipped.
+The LSB is 1.6 % larger than 2 vref/1024 because the input is sampled on 126 of the DAC's 127.875 units, so the converted range is -1.219 V to +1.217 V.
+In extended mode codes 0 to 7 never occur, because a dither shift only lowers the converted input, and code13 saturates at 7 below -1.216 V.
+Offset and gain are reported raw, and every code error is taken after an endpoint fit.
+
+Timing
+------
+
+A frame is 14 clocks (10 us at 1.4 MHz).
+The logic acts on rising clock edges and the comparator decides on falling edges while convert is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Native mode and first extended pass
+     - Extended passes 2 to 4
+   * - 0 to 2
+     - track: top plates at vref, bits 9 to 4 at the input
+     - hold: DAC back to code 512 with the pass's dither shift
+   * - 3 to 12
+     - ten decisions, bit 9 first
+     - ten decisions
+   * - 13
+     - result registered; native mode: code and done
+     - pass registered; after pass 4: code and done
+
+In native mode done comes every frame (100 kS/s).
+In extended mode it comes after every fourth frame (25 kS/s), and the code is 8 N0 + 4 b2 + 2 b3 + b4, where N0 is the first pass's code and each b is 1 when its pass's code does not fall below N0.
+After reset the first done comes at the end of the first complete output sample.
+
+Electrical characteristics
+--------------------------
+
+{run}
+Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
+The margin is the distance inside the nearer limit in the row's unit.
+The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
+The model rows come from the Python model, whose bit weights, comparator threshold and noise come from block runs of the extracted DAC and the comparator schematic at the same corner and sample.
+Comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+{figures}
+
+sampler_stress is the one binding row missed.
+Its devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit, and three attempts (doc/failures.rst) brought it from 2.022 V to 2.011 V.
+extended_enob is a stretch row, and its miss comes from the systematic bit-weight errors of the drawn DAC (doc/failures.rst).
+
+Capacitor mismatch
+------------------
+
+The mismatch of the model rows is the kit's own draw of cap_mim_m3_1 in the continuous models that the sign-off simulates, 0.47 % um (0.16 % for the 3 um unit).
+The older card under libs.ref gives 2.8 % um (0.93 % for the unit).
+As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then {older_card}.
+
+Linearity and spectra
+---------------------
+
+The model's full DNL and INL and the extended transfer come from every transition level, found by bisection on the model at each corner (doc/records.rst, `make records`).
+
+.. image:: model_dnl_inl.png
+
+.. image:: model_spectra.png
+
+.. image:: model_extended_carry.png
+
+Power
+-----
+
+At tt, 25 C, 1.8 V and 100 kS/s in native mode, from the power bench over three frames and the comparator's energy per decision.
+The logic supply vddd is not included.
+
+{power}
+
+Area
+----
+
+{area}
+
+The blocks that are not drawn are estimated from their schematics, each MOS device as (w + 1 um) x (l + 1 um) and each capacitor as (w + 1.5 um) x (l + 1.5 um), times three for wiring and spacing.
+
+Corner crossings
+----------------
+
+The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners (doc/crossings.rst, `make crossings`).
+Every block works there, and the one row missed is sampler_stress at the three crossings with a 1.98 V supply.
+
+Layout
+------
+
+.. image:: dac_layout.png
+
+The DAC (layout/dac.py) holds an MSB array of 16 by 8 units on each side, common-centroid in its columns, inside a ring of dummy units, an LSB sub-array of 8 by 8 units with its own ring and the bridge, and a row of drivers below.

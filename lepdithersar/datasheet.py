@@ -1,0 +1,282 @@
+"""Write doc/datasheet.rst from a sign-off run's spec/values.csv and its bench logs.
+
+python3 -m lepdithersar.datasheet RUN "what the run was" [OUTPUT]
+RUN is the folder of `signoff run signoff/lepdithersar.toml` (build/signoff/lepdithersar).
+"""
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .runlog import read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = (ROOT / "signoff" / "lepdithersar.limits.toml", ROOT / "signoff" / "lepdithersar.toml")
+TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
+
+EXTRACTED = ("dc_codes", "extended_step", "supply_ripple", "plate_voltages", "power", "dither_weights",
+             "track_leak", "dac_coupling", "model_agreement")
+SOURCES = {
+    "model": "model, block runs on the extracted DAC",
+    "logic": "RTL and netlist in Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+DECISIONS_PER_SAMPLE = 10
+SAMPLE_RATE_HZ = 100e3
+
+# area estimate of the blocks not drawn yet
+MOS_MARGIN_UM = 1.0
+CAP_MARGIN_UM = 1.5
+WIRING_FACTOR = 3
+BLOCK_COPIES = {"sampler": 2, "nonoverlap": 1, "comparator": 1}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def rows_of(configs=CONFIGS):
+    rows = {}
+    for path in configs:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def read_values_csv(path):
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise DatasheetError(f"{path}: not a values table")
+    values = {}
+    for line in table:
+        try:
+            value = float(line["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {line['row']} at {line['where']} has no number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: row {line['row']} at {line['where']} is {line['value']}")
+        values.setdefault(line["row"], []).append((line["where"], value))
+    return values
+
+
+def margin(row, value):
+    """Distance inside the nearer limit, negative when it is missed."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    if not distances:
+        raise DatasheetError(f"row {row['name']} has no limit")
+    return min(distances)
+
+
+def worst(row, readings):
+    """The reading with the least margin; the first of equal ones."""
+    if not readings:
+        raise DatasheetError(f"row {row['name']} has no value")
+    return min(readings, key=lambda reading: margin(row, reading[1]))
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if bench in EXTRACTED:
+        return "extracted DAC, other blocks schematic"
+    return "schematic"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+def figure_table(rows, values):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Figure",
+        "     - Source",
+        "     - Worst",
+        "     - At",
+        "     - Limit",
+        "     - Margin",
+        "     - Status",
+    ]
+    for name, row in rows.items():
+        if name not in values:
+            raise DatasheetError(f"row {name} has no value in the run")
+        where, value = worst(row, values[name])
+        spare = margin(row, value)
+        status = "met" if spare >= 0 else "missed"
+        if row.get("stretch"):
+            status = f"{status} (stretch)"
+        lines += [
+            f"   * - {name}",
+            f"     - {row['figure']}",
+            f"     - {source(row)}",
+            f"     - {number(value)}",
+            f"     - {where} ({len(values[name])} runs)" if len(values[name]) > 1 else f"     - {where}",
+            f"     - {limit_text(row)}",
+            f"     - {number(spare)}",
+            f"     - {status}",
+        ]
+    return "\n".join(lines)
+
+
+def bench_values(run, bench, corner="tt"):
+    folder = Path(run) / "spec" / bench / corner
+    for name in ("run.log", "command.log"):
+        if (folder / name).exists():
+            return read_values((folder / name).read_text())
+    raise DatasheetError(f"no log of {bench} at {corner} in {run}")
+
+
+def power_table(run):
+    power = bench_values(run, "power")
+    comparator = bench_values(run, "comparator_delay")
+    for name, found in (("supply_uw", power), ("reference_uw", power), ("energy_pj", comparator)):
+        if name not in found:
+            raise DatasheetError(f"{name} missing from the run")
+    comparator_uw = comparator["energy_pj"] * DECISIONS_PER_SAMPLE * SAMPLE_RATE_HZ * 1e-6
+    rest = power["supply_uw"] - comparator_uw
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Part",
+        "     - Power (uW)",
+        "     - From",
+        "   * - DAC reference charge",
+        f"     - {power['reference_uw']:.2f}",
+        "     - power, vref",
+        "   * - comparator and SR latch",
+        f"     - {comparator_uw:.2f}",
+        f"     - comparator_delay, energy_pj = {comparator['energy_pj']:.3g} times {DECISIONS_PER_SAMPLE} decisions",
+        "   * - phase generator, samplers, DAC drivers and leakage",
+        f"     - {rest:.2f}",
+        "     - power, vdda, less the comparator",
+        "   * - total analog",
+        f"     - {power['supply_uw'] + power['reference_uw']:.2f}",
+        "     - power, analog_power_uw",
+    ]
+    return "\n".join(lines)
+
+
+MOS = re.compile(r"^x\S+\s.*sky130_fd_pr__(?:nfet|pfet)\S*\s.*\bw=([\d.]+)\s+l=([\d.]+)", re.M)
+CAP = re.compile(r"^x\S+\s.*sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", re.M)
+
+
+def estimated_area_um2(text):
+    devices = sum((float(w) + MOS_MARGIN_UM) * (float(l) + MOS_MARGIN_UM) for w, l in MOS.findall(text))
+    devices += sum((float(w) + CAP_MARGIN_UM) * (float(l) + CAP_MARGIN_UM) for w, l in CAP.findall(text))
+    if devices == 0:
+        raise DatasheetError("no device found for an area estimate")
+    return WIRING_FACTOR * devices
+
+
+def flow_area_um2(run):
+    found = bench_values(run, "flow")
+    if "die_area_um2" not in found:
+        raise DatasheetError("die_area_um2 missing from the flow's log")
+    return found["die_area_um2"]
+
+
+def dac_size_um(gds=ROOT / "build" / "layout" / "dac.gds"):
+    import gdstk
+
+    library = gdstk.read_gds(str(gds))
+    cells = [cell for cell in library.top_level() if cell.name == "dac"]
+    if not cells:
+        raise DatasheetError(f"{gds}: no top cell dac")
+    (x1, y1), (x2, y2) = cells[0].bounding_box()
+    return x2 - x1, y2 - y1
+
+
+def area_table(run):
+    width, height = dac_size_um()
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Block",
+        "     - Area (um2)",
+        "     - From",
+        "   * - dac, both sides",
+        f"     - {width * height:,.0f}",
+        f"     - drawn, {width:.1f} um x {height:.1f} um",
+    ]
+    total = width * height
+    for block, copies in BLOCK_COPIES.items():
+        area = copies * estimated_area_um2((ROOT / "cells" / f"{block}.spice").read_text())
+        total += area
+        lines += [f"   * - {block}" + (f", {copies} copies" if copies > 1 else ""),
+                  f"     - {area:,.0f}",
+                  "     - estimated from the schematic"]
+    logic = flow_area_um2(run)
+    total += logic
+    lines += ["   * - sar_logic", f"     - {logic:,.0f}", "     - die of the routed flow"]
+    lines += ["   * - total", f"     - {total:,.0f}", "     -"]
+    return "\n".join(lines)
+
+
+def older_card_text(run):
+    """The worst native SNDR of the model's runs with the older card's unit spread added."""
+    logs = sorted((Path(run) / "spec" / "model").glob("*/command.log"))
+    readings = []
+    for log in logs:
+        found = read_values(log.read_text())
+        if "native_sndr_older_card_db" in found and "native_sndr_db" in found:
+            readings.append((found["native_sndr_older_card_db"], found["native_sndr_db"], log.parent.name))
+    if not readings:
+        raise DatasheetError("no model run with the older card's figure")
+    older, signed_off, where = min(readings)
+    return (f"{older:.1f} dB at {where} (the worst of {len(readings)} model runs, each the worst of ten draws),"
+            f" where the same run reads {signed_off:.1f} dB with the sign-off's models")
+
+
+def main(run, description, output=ROOT / "doc" / "datasheet.rst"):
+    run = Path(run)
+    rows = rows_of()
+    values = read_values_csv(run / "spec" / "values.csv")
+    text = TEMPLATE.read_text()
+    for key, content in (("figures", figure_table(rows, values)), ("power", power_table(run)),
+                         ("area", area_table(run)), ("older_card", older_card_text(run)),
+                         ("run", description)):
+        marker = "{" + key + "}"
+        if marker not in text:
+            raise DatasheetError(f"the template has no {marker}")
+        text = text.replace(marker, content)
+    Path(output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (3, 4):
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    try:
+        sys.exit(main(*sys.argv[1:]))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,243 @@
+"""Model of the converter's errors and noise, in input LSBs of vref/504."""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+VREF_V = 1.2
+LSB_V = VREF_V / 504
+BOLTZMANN = 1.380649e-23
+
+# units on one side of bits 9 to 0 and of the dither weights; the last six sit behind the bridge
+UNIT_COUNTS = (64, 32, 16, 8, 4, 2, 1, 32, 16, 8, 4, 2, 1)
+SAMPLED_BITS = 6
+
+# cap_mim_m3_1, 2 fF/um2 on (w + 0.15 um) x (l + 0.15 um), 3 um unit
+UNIT_CAP_F = 2e-15 * (3 + 0.15) ** 2
+SAMPLED_CAP_F = 126 * UNIT_CAP_F
+
+# unit mismatch of a 3 um cap_mim_m3_1: 0.47 % um in the continuous models that the sign-off
+# simulates, 2.8 % um in the older card under libs.ref
+SIGNED_OFF_UNIT_SIGMA = 0.0047 / 3
+OLDER_CARD_UNIT_SIGMA = 0.028 / 3
+
+NATIVE_BITS = 10
+EXTENDED_BITS = 13
+MID_CODE = 512
+TOP_CODE = 1023
+
+NATIVE_RATE_HZ = 100e3
+EXTENDED_RATE_HZ = 25e3
+RECORD = 4096
+SINE_CYCLES = 2039
+SINE_DBFS = -1.0
+FULL_SCALE_V = 1.2
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Converter:
+    """Bit weights (bit 9 first) and dither weights (1/2, 1/4, 1/8) in LSB, threshold and noise."""
+
+    bits: tuple = tuple(float(2 ** i) for i in range(9, -1, -1))
+    dither: tuple = (0.5, 0.25, 0.125)
+    threshold: float = float(MID_CODE)
+    comparator_noise: float = 0.0
+    sampling_noise: float = 0.0
+
+    def __post_init__(self):
+        if len(self.bits) != NATIVE_BITS or len(self.dither) != 3:
+            raise ModelError("a converter has ten bit weights and three dither weights")
+        weights = np.array(self.bits + self.dither + (self.threshold,), dtype=float)
+        if not np.all(np.isfinite(weights)):
+            raise ModelError("a weight or the threshold is not a number")
+        if min(self.bits) <= 0 or min(self.dither) <= 0:
+            raise ModelError("every weight must be positive")
+        if self.comparator_noise < 0 or self.sampling_noise < 0:
+            raise ModelError("noise is an rms value")
+
+
+# conversion
+
+def native(converter, held, shift=0.0, rng=None):
+    """Codes of the held inputs (LSB, 0 at mid-scale) with a dither shift, by the SAR search.
+
+    comp is high where the DAC level lies above the input, and then the trial bit is dropped.
+    """
+    held = np.asarray(held, dtype=float)
+    code = np.zeros(held.shape, dtype=int)
+    level = np.zeros(held.shape) + shift
+    for index, weight in enumerate(converter.bits):
+        value = 1 << (NATIVE_BITS - 1 - index)
+        trial = level + weight
+        noise = 0.0
+        if rng is not None and converter.comparator_noise > 0:
+            noise = rng.normal(0.0, converter.comparator_noise, held.shape)
+        keep = held + converter.threshold + noise >= trial
+        code = code + keep * value
+        level = level + keep * weight
+    return code
+
+
+def extended(converter, held, rng=None):
+    """13-bit codes: the native pass, then three passes that keep a shift unless the code falls."""
+    held = np.asarray(held, dtype=float)
+    first = native(converter, held, 0.0, rng)
+    shift = np.zeros(held.shape)
+    kept_bits = []
+    for weight in converter.dither:
+        trial = shift + weight
+        kept = native(converter, held, trial, rng) >= first
+        kept_bits.append(kept.astype(int))
+        shift = np.where(kept, trial, shift)
+    return 8 * first + 4 * kept_bits[0] + 2 * kept_bits[1] + kept_bits[2]
+
+
+def sample(converter, inputs, rng=None):
+    """Inputs as held on the plates, with kT/C noise."""
+    inputs = np.asarray(inputs, dtype=float)
+    if rng is None or converter.sampling_noise == 0:
+        return inputs
+    return inputs + rng.normal(0.0, converter.sampling_noise, inputs.shape)
+
+
+# static linearity
+
+def transitions(convert, codes, low=-520.0, high=520.0, steps=48):
+    """Lowest input that reads each code or above, by bisection; the transfer must not fall."""
+    codes = np.asarray(codes)
+    lower = np.full(codes.shape, low)
+    upper = np.full(codes.shape, high)
+    if np.any(convert(lower) >= codes) or np.any(convert(upper) < codes):
+        raise ModelError("a code lies outside the search range")
+    for _ in range(steps):
+        middle = (lower + upper) / 2
+        above = convert(middle) >= codes
+        upper = np.where(above, middle, upper)
+        lower = np.where(above, lower, middle)
+    return upper
+
+
+def linearity(levels):
+    """DNL and INL in LSB after an endpoint fit of the transition levels (first to last)."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 3:
+        raise ModelError("need at least three transition levels")
+    if np.any(np.diff(levels) < 0):
+        raise ModelError("transition levels fall")
+    width = (levels[-1] - levels[0]) / (levels.size - 1)
+    if width <= 0:
+        raise ModelError("transition levels span no range")
+    dnl = np.diff(levels) / width - 1
+    inl = (levels - levels[0]) / width - np.arange(levels.size)
+    return dnl, inl
+
+
+def native_transitions(converter):
+    return transitions(lambda x: native(converter, x), np.arange(1, TOP_CODE + 1))
+
+
+def extended_transitions(converter):
+    """From code 8 up: below it the search saturates at 7, since a shift only lowers the input."""
+    return transitions(lambda x: extended(converter, x), np.arange(8, 2 ** EXTENDED_BITS))
+
+
+# dynamic test
+
+def sine_inputs(amplitude_lsb, record=RECORD, cycles=SINE_CYCLES):
+    """A coherent sine: cycles and record share no factor, so every sample has its own phase."""
+    if np.gcd(record, cycles) != 1:
+        raise ModelError("cycles and record length must share no factor")
+    return amplitude_lsb * np.sin(2 * np.pi * cycles * np.arange(record) / record)
+
+
+def sndr_db(codes, cycles):
+    """Signal over everything else but DC, from the spectrum of a coherent record."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 8:
+        raise ModelError("need a record of codes")
+    if not 0 < cycles < codes.size // 2:
+        raise ModelError("the sine's bin lies outside the spectrum")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = power[cycles]
+    rest = power[1:].sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise ModelError("no signal or no error in the record")
+    return 10 * np.log10(signal / rest)
+
+
+def enob(sndr):
+    return (sndr - 1.76) / 6.02
+
+
+def sine_amplitude_lsb(dbfs=SINE_DBFS):
+    return FULL_SCALE_V * 10 ** (dbfs / 20) / LSB_V
+
+
+def native_sndr(converter, seed, record=RECORD, cycles=SINE_CYCLES):
+    rng = np.random.default_rng(seed)
+    held = sample(converter, sine_inputs(sine_amplitude_lsb(), record, cycles), rng)
+    return sndr_db(native(converter, held, 0.0, rng), cycles)
+
+
+def extended_sndr(converter, seed, record=RECORD, cycles=SINE_CYCLES):
+    rng = np.random.default_rng(seed)
+    held = sample(converter, sine_inputs(sine_amplitude_lsb(), record, cycles), rng)
+    return sndr_db(extended(converter, held, rng), cycles)
+
+
+# parameters from block runs
+
+def from_blocks(dac, comparator, temperature_c):
+    """Converter from the DAC's top-plate steps and the comparator's threshold and noise.
+
+    dac: base (top_p - top_n at code 512 after a mid-scale sample), step_b9 .. step_b0 and
+    step_d2 .. step_d0 (each bit raised on the p side and lowered on the n side), in volts.
+    comparator: threshold_v (top_p - top_n at which comp flips) and noise_v (rms).
+    """
+    names = [f"step_b{bit}" for bit in range(9, -1, -1)] + ["step_d2", "step_d1", "step_d0"]
+    for name in names + ["base"]:
+        if name not in dac:
+            raise ModelError(f"{name} missing from the DAC run")
+    for name in ("threshold_v", "noise_v"):
+        if name not in comparator:
+            raise ModelError(f"{name} missing from the comparator run")
+    steps = np.array([dac[name] for name in names], dtype=float)
+    if np.any(~np.isfinite(steps)) or np.any(steps <= 0):
+        raise ModelError("every DAC step must be a positive number of volts")
+
+    # the sampled bits carry the input, so the input gain is half their summed step over vref
+    gain = steps[:SAMPLED_BITS].sum() / (2 * VREF_V)
+    volts_per_lsb = gain * LSB_V
+
+    # top_p - top_n = base - gain vd + the steps above code 512; comp is high above threshold_v
+    bits = steps[:NATIVE_BITS] / volts_per_lsb
+    dither = steps[NATIVE_BITS:] / volts_per_lsb
+    threshold = bits[0] + (comparator["threshold_v"] - dac["base"]) / volts_per_lsb
+
+    # kT/C of the sampled bottoms and of the top plates, referred to the input, both sides
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    total_cap = SAMPLED_CAP_F / gain
+    sampled_variance = 2 * kt / SAMPLED_CAP_F + 2 * kt / total_cap / gain ** 2
+    return Converter(
+        bits=tuple(bits), dither=tuple(dither), threshold=float(threshold),
+        comparator_noise=comparator["noise_v"] / volts_per_lsb,
+        sampling_noise=np.sqrt(sampled_variance) / LSB_V,
+    )
+
+
+def with_unit_spread(converter, sigma, seed):
+    """Weights with a further random spread of each unit, both sides, the gain taken again."""
+    rng = np.random.default_rng(seed)
+    units = np.array(UNIT_COUNTS, dtype=float)
+    weights = np.array(converter.bits + converter.dither)
+
+    # a weight of n units on each side strays by sigma / sqrt(2 n)
+    drawn = weights * (1 + sigma * rng.standard_normal(units.size) / np.sqrt(2 * units))
+    gain = drawn[:SAMPLED_BITS].sum() / weights[:SAMPLED_BITS].sum()
+    drawn = drawn / gain
+    return replace(converter, bits=tuple(drawn[:NATIVE_BITS]), dither=tuple(drawn[NATIVE_BITS:]),
+                   threshold=converter.threshold - converter.bits[0] + drawn[0])

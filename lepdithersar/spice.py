@@ -1,0 +1,70 @@
+"""Decks of the command benches, run side by side in the sign-off's folder."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from .runlog import RunLogError
+
+
+def environment():
+    """Folder, header, netlist and kit root that the sign-off gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunLogError(f"{', '.join(missing)} not set")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ["PDK_ROOT"])
+
+
+def kit_cells(pdk_root):
+    return f"{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def block_deck(title, header, netlist, pdk_root, body):
+    """A block's run: models, the listed cells, the kit's logic cells, then the body file."""
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit_cells(pdk_root)}",
+        f".include {body}",
+        ".end",
+        "",
+    ])
+
+
+def converter_deck(title, header, netlist, pdk_root, root, lines):
+    """The whole converter with the logic in d_cosim, then the bench's own lines."""
+    logic = f"{root}/build/rtl/sar_logic.vvp"
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/cells/lepdithersar.spice",
+        f".include {kit_cells(pdk_root)}",
+        f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
+        f".include {root}/benches/adc_circuit.spice",
+        *lines,
+        "",
+    ])
+
+
+def run(folder, texts):
+    """Runs the decks at once, one ngspice each, and returns their logs."""
+    runs = {}
+    for name, text in texts.items():
+        place = Path(folder) / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(text)
+        log = open(place / "run.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in runs.items():
+        if process.wait() != 0:
+            failed.append(name)
+        log.close()
+    if failed:
+        raise RunLogError(f"ngspice failed in {', '.join(failed)}")
+    return {name: (Path(folder) / name / "run.log").read_text() for name in texts}
