@@ -99,7 +99,7 @@ xsample_n vinn bn9 bn8 bn7 bn6 bn5 bn4 phi_s phi_sb vdda vssa sampler
 * a 1/8 lsb step is about 0.28 mV, so the tolerances sit well below it. the sparse solver
 * stopped on a too small timestep at the b9 edge of one ss_cold sample, and klu gives the same
 * ratios and settling there.
-.options klu reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-18
+.options klu reltol=3e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -29,7 +29,8 @@ cl6 clk_cmp 0 30f
 
 .control
 set num_threads=1
-tran 0.05n 11u
+* a 0.25 ns largest step reads the gaps within 0.15 ns of a 0.05 ns step, in 16 s instead of 68 s
+tran 0.05n 11u 0 0.25n
 let vmid = 0.5*v(vddd)[0]
 meas tran t_t_fall when v(phi_t)=vmid fall=1
 meas tran t_s_fall when v(phi_s)=vmid fall=1

@@ -40,10 +40,10 @@ LSB = [
 UNIT_SIDE = 3
 LOGIC_CELLS = ("dac_inv", "dac_nand2", "dac_nor2")
 
-# lsb_x load in units, for a bridge of 1 + cp/63 units. the extracted layout puts 0.9 units
-# (17.5 fF, mostly to vssa) on lsb_x. the rest covers plate fringe: the bit-3 unit, which the
-# lsb_section_ratio is taken against, carries 0.2 fF more than an lsb-section unit, and the
-# bridge 0.2 fF less. set so that the ratio reads 0.999 on the extracted dac at tt.
+# lsb_x load in units, for a bridge of 1 + cp/63 units, taken from the extracted layout rather
+# than counted: it is set so that lsb_section_ratio reads 0.999 on the extracted dac at tt. the
+# extraction puts 34.5 fF (1.7 units) on lsb_x, mostly to the vssa sheet, and the rest of cp
+# covers the fringe of the bridge and of the bit-3 unit that the ratio is taken against.
 BRIDGE_PARASITIC_UNITS = 2.2
 
 

@@ -41,7 +41,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - done defined as a code change gives one pulse for a DC input.
      - minor
      - done pulses once per registered result.
-     - supply_ripple and dc_codes read one code per frame. The logic bench that counts done pulses is later work.
+     - supply_ripple and dc_codes read one code per frame, and the logic bench (python3 -m lepdithersar.logic, row logic_bench) counts done pulses against output samples in both modes, through mode changes and resets in mid-frame, on the RTL and on its synthesised netlist.
    * - 6
      - The vref pull-ups have only 1.2 V of gate drive, with 0.25 V of overdrive at ss_cold.
      - minor
@@ -56,7 +56,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - Mismatch, kT/C and comparator noise alone give 11.7 bits, and the lsb_x weight error with 0.25 mV of distortion brings extended mode to 10.9 bits.
      - minor
      - Bridge sizing (finding 4) and a 0.10 mV distortion budget.
-     - Later work: the model prints extended_enob (stretch row).
+     - The model bench prints extended_enob at every corner (stretch row extended_enob), from block runs of the extracted DAC.
    * - 9
      - Top-plate sampling clips inputs from +-1.15 V to +-1.2 V. At +1.2 V the ideal code is 1045 against 1023, all inputs above 1.152 V read 1023, and an endpoint fit leaves about 19 LSB at +-1.05 V.
        Every bench stopped inside the smaller range, so no row saw it.
@@ -80,7 +80,7 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - The older cap_mim_m3_1 card gives six times the mismatch of the continuous models that the sign-off simulates.
      - minor
      - The model takes its weights from block runs under the kit's own draw and prints native SNDR at the older card's sigma as a margin figure.
-     - Later work: the model bench, listed in signoff/pending.
+     - The model bench, 10 samples at ss_cold for the row model_sndr, prints native_sndr_older_card_db beside native_sndr_db, and doc/datasheet.rst states which card sets the figures.
    * - 13
      - At 420 codes per volt, inputs of +-0.85 V fall exactly on code edges, so an ideal quantizer reads 0.71 LSB after the endpoint fit and the figure jumps between corners.
      - serious

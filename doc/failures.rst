@@ -151,5 +151,24 @@ No room for the lsb_p reset driver
 lsb_section_ratio 0.985 on the extracted DAC
    Cause: the bridge sized as 1 + Cp/63 units from the lsb_x load alone.
    Each unit carries about 1.2 fF of fringe to its bottom net, but the bit-3 unit that the ratio is taken against carries 1.42 fF and the bridge 1.03 fF.
-   Fix: a 3.05 um bridge (Cp taken as 2.0 units), which reads 1.000 at tt on the extracted DAC.
+   Fix: a 3.05 um bridge (Cp taken as 2.0 units), which read 1.000 at tt on the extracted DAC.
+   The top-plate bars down every gap (below) brought the ratio to 0.9956 at tt, and the bridge became 3.055 um (Cp taken as 2.2 units).
+   With the met2 sheet it reads 0.9994, 1.0035 and 0.9942 at tt, ss_cold and ff_hot (dither_weights, nominal devices).
+
+Bit 8 0.6 LSB light on the extracted DAC
+   Cause: the top-plate bars ran down the gaps between inner columns only, so the units of the two edge columns, which hold half of bit 8, had one bar beside them instead of two and 5 % less fringe to the top plate (1.14 fF a unit against 1.21 fF).
+   The model's block run read bits 9 and 8 as 512.25 and 255.38 LSB, so code 256 was missing and the model's native SNDR was 57.3 dB at tt, with no mismatch.
+   The eight dc_codes inputs sit far from the major carries and did not show it.
+   Fix: a bar down every gap, beside the ring too, over the whole height of the units (native SNDR 60.4 dB at tt).
+
+Bits 6 to 3 heavy on the extracted DAC, 24 extended codes missing
+   Cause: three paths from bottom nets to the top plate that did not scale with a bit's units.
+   Each met2 track coupled to the top plates in every row gap that it crossed, so the few units of bits 6 to 3 high in the shared columns read up to 16 % more fringe a unit than bit 9 (1.42 fF against 1.23 fF).
+   The met4 bar that brought each reset switch into the mesh crossed every bus and added 0.12 fF to 0.16 fF to each bottom net, 13 % of a unit for bit 3.
+   The bars from the bridge ran on over the first inner column and added 0.19 fF to bit 8 and to b1.
+   The model read bit 9 0.21 LSB light against the rest, so the mid-scale carry was 0.5 LSB short, 24 extended codes were missing at tt, and extended_enob read 10.98 to 11.43 bits.
+   Tried: vssa met3 strips across the row gaps, which break capm.11 (Magic asks 1.34 um from a MiM plate to unrelated met3), met2 strips there over met1 tracks (bit 3 still 1.6 % heavy), and units of the shared columns reordered by height (no help once shielded).
+   Fix: met1 tracks under a vssa met2 sheet over the whole array, cut only around each unit's via pad, the reset lines brought in along the lowest ring gap, and the bridge bars stopped at the ring's gap bar.
+   Every bit now carries 1.198 fF to 1.206 fF a unit, the model reads the weights within 0.02 LSB, and extended_enob 12.01 bits at tt.
+   The sheet adds about 1.5 fF a unit from the bottom nets to vssa, which the drivers and samplers carry (b9 settles in 28.4 ns at tt against 27.3 ns).
 

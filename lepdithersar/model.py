@@ -136,13 +136,21 @@ def linearity(levels):
     return dnl, inl
 
 
+def search_range(converter, margin=8.0):
+    """Inputs below every decision and above every weight and shift together."""
+    top = sum(converter.bits) + sum(converter.dither)
+    return -converter.threshold - margin, top - converter.threshold + margin
+
+
 def native_transitions(converter):
-    return transitions(lambda x: native(converter, x), np.arange(1, TOP_CODE + 1))
+    low, high = search_range(converter)
+    return transitions(lambda x: native(converter, x), np.arange(1, TOP_CODE + 1), low, high)
 
 
 def extended_transitions(converter):
     """From code 8 up: below it the search saturates at 7, since a shift only lowers the input."""
-    return transitions(lambda x: extended(converter, x), np.arange(8, 2 ** EXTENDED_BITS))
+    low, high = search_range(converter)
+    return transitions(lambda x: extended(converter, x), np.arange(8, 2 ** EXTENDED_BITS), low, high)
 
 
 # dynamic test

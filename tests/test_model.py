@@ -242,3 +242,13 @@ def test_agreement_with_a_missing_or_garbled_code_fails():
     logs["converter"] = logs["converter"].replace("code_8 = 1013\n", "")
     with pytest.raises(RunLogError):
         agreement.figures(logs, 25)
+
+
+def test_heavy_lsb_section_is_searched_over_its_whole_range():
+    # a bridge of two units doubles every weight behind it, so the top code needs more input
+    heavy = replace(IDEAL, bits=IDEAL.bits[:7] + (8.0, 4.0, 2.0), dither=(1.0, 0.5, 0.25))
+    dnl, _ = model.linearity(model.native_transitions(heavy))
+    assert dnl.min() == pytest.approx(-1, abs=0.01)
+    dnl, _ = model.linearity(model.extended_transitions(heavy))
+    assert dnl.min() == pytest.approx(-1, abs=0.01)
+    assert model_bench.figures(heavy, 0)["native_sndr_db"] < 57
