@@ -96,7 +96,8 @@ xcomp_load comp vssd vssd vddd vddd comp_b sky130_fd_sc_hd__inv_1
 xsample_p vinp bp9 bp8 bp7 bp6 bp5 bp4 phi_s phi_sb vdda vssa sampler
 xsample_n vinn bn9 bn8 bn7 bn6 bn5 bn4 phi_s phi_sb vdda vssa sampler
 
-* a 1/8 lsb step is about 0.28 mV, so the tolerances sit well below it. the sparse solver
+* a 1/8 lsb step is about 0.28 mV, so the tolerances sit well below it (at tt they gave the
+* figures of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 in 27 s against 51 s). the sparse solver
 * stopped on a too small timestep at the b9 edge of one ss_cold sample, and klu gives the same
 * ratios and settling there.
 .options klu reltol=3e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-16

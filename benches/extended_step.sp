@@ -13,7 +13,7 @@ vripple ripple 0 0
 .control
 set num_threads=1
 save v(code) v(vd_src)
-tran 2n 115.8u
+tran 2n 115.8u 0 20n
 let native_1 = -1
 let native_2 = -1
 let extended_1 = -1

@@ -8,7 +8,7 @@ vripple ripple 0 0
 .control
 set num_threads=1
 save i(vdda) i(vref) v(vdda_pin) v(vref_src)
-tran 2n 41u
+tran 2n 41u 0 20n
 * frames 1 to 3, after the first frame after reset
 let t_start = period*15
 let t_stop = period*57

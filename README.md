@@ -57,44 +57,57 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on 8 cores, on the circuits, benches and configurations committed here (it runs `signoff run` on signoff/dac.toml and signoff/lepdithersar.toml).
-The DAC is extracted from its layout (capacitance only) in every bench that contains it, marked "extracted" below.
-The sampler, the phase generator, the comparator and dac_logic are schematics with junction areas and estimated wire loads.
-The dither rows hold 8 fixed-seed mismatch samples at each corner, and the worst sample is shown.
+doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
+It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
+The figures below come from the same run, `.ci/run` in a clean clone on 8 cores ({run}).
 
-| Figure | Netlist | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| dc_codes.max_error_lsb, eight inputs at code centres from -1.189 V to +1.194 V | extracted | 0.001 | 0.001 | 0.001 | 1.5 LSB |
-| dc_codes.offset_lsb, raw | extracted | 0.000 | 0.000 | 0.000 | reported |
-| dc_codes.gain_error_pct, raw, against 2 vref/1024 | extracted | -1.56 | -1.56 | -1.56 | reported |
-| dc_codes.full_scale_v | extracted | 1.217 | 1.217 | 1.217 | 1.2 V or more |
-| dc_codes.lsb_min_v, lsb_max_v | extracted | -0.064, 1.223 | -0.078, 1.222 | -0.042, 1.221 | -0.1 V, 1.3 V |
-| extended_step.code_step, inputs 3/8 LSB apart | extracted | 3 | 3 | 2 | 2 to 4 |
-| extended_step.mode_agreement_lsb | extracted | 0 | 0 | 0 | 1 LSB |
-| supply_ripple.mean_shift_lsb, worse of two phases | extracted | 0 | 0.125 | 0 | 0.5 LSB |
-| plate_voltages.max_v, full-scale steps in alternate frames | extracted | 1.692 | 1.702 | 1.870 | 1.98 V |
-| plate_voltages.min_v | extracted | -0.164 | -0.199 | -0.197 | -0.3 V |
-| plate_voltages.above_supply_v | extracted | -0.108 | 0.082 | -0.110, and 0.008 at 1.62 V | 0.3 V |
-| dither_weights.half_ratio, quarter_ratio, eighth_ratio | extracted | 1.002 to 1.016 over all corners and samples | | | 0.65 to 1.35 |
-| dither_weights.lsb_section_ratio | extracted | 1.000 | 1.004 | 0.995 | 0.99 to 1.01 |
-| dither_weights.settle_ns, b9 step to 1/16 LSB | extracted | 27.3 | 40.3 | 37.5 | 300 ns |
-| dither_weights.hold_drift_lsb, 40 us with every LSB-section bit high | extracted | | | 0.0066 at 1.62 V, 0.0114 at 1.98 V | 1/16 LSB |
-| dac_coupling.lsb_to_top_ff, largest LSB-section bottom net to top_x | extracted | 0 | | | 0.03 fF |
-| power.analog_power_uw, vdda and vref | extracted | 2.36 | | | 8 uW |
-| comparator_noise.input_noise_uv, an estimate from .noise | schematic | 84 | 59 | 127 | 150 uV (stretch) |
-| comparator_delay.decision_ns, 20 uV input | schematic | 12.1 | 17.1 | 9.2 | 50 ns |
-| comparator_delay.input_cap_ff | schematic | 27.8 | 27.5 | 28.0 | 30 fF |
-| sampler_switch.ron_max_ohm | schematic | 31.8 | 32.7 | 37.7 | 300 ohm |
-| sampler_switch.max_stress_v | schematic | 1.832 | 1.651 | 2.011 | 1.98 V (missed) |
-| track_leak.error_mv, top of the range, end of track | extracted | | | 0.038 at 1.62 V | 0.3 mV |
-| nonoverlap_timing, smallest phase gap | schematic | 12.2 | 18.0 | 9.2 | 2 ns |
-| signoff/dac.toml: DRC errors (KLayout, Magic), LVS | drawn | 0, 0, match | | | 0, match |
+The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
+Every row is met at every corner but sampler_stress, which reads 2.011 V at ff_hot against 1.98 V and stays in signoff/pending with its three attempts (doc/failures.rst).
 
-Every dc_codes input reads its ideal code at every corner, and the max_error figure is the rounding of the printed inputs.
-The converter's raw offset is a fraction of an LSB, so the inputs at code centres read their ideal codes, while the inputs of supply_ripple and extended_step, which sit 1/16 LSB from code edges, show it.
-The quiet supply_ripple run at tt puts the 511 to 512 transition between +0.18 and +0.31 LSB, where an ideal converter has it at 0.
-The planted fault, the 1/4 LSB dither caps on the 1/8 LSB driver in schematic and layout, reads quarter_ratio = 0.003 and fails dither_quarter, and the planted layout fault, one unit's top plate on a bottom net, fails lvs.
-The one row missed is sampler_stress, which stays in signoff/pending with its three attempts (doc/failures.rst), beside the parts not built yet (the Python model, the logic bench and reset test, the flow and the datasheet).
+- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner ({dc}), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by {ripple} LSB at every corner.
+- The dither weights read {dither} of their nominal share over 8 mismatch samples at each corner, and the LSB section {lsb_section} against one MSB unit.
+- Analog power at tt is {power} uW against 8 uW.
+- Model, 10 mismatch samples at ss_cold: native SNDR {sndr} dB against 57 dB; extended ENOB {enob} bits over the three corners (stretch, 11.5 bits).
+- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner.
+- Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has {setup} ns of setup slack and {hold} ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
+
+The converter's raw offset is a fraction of an LSB (the model reads {offset} LSB), and the raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
+The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail dither_quarter, a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
+
+## Model
+
+lepdithersar/model.py is the converter in equations, in units of the input LSB (vref/504).
+A Converter holds the weight of each bit and dither weight, the comparator threshold, the comparator's input noise for one decision and the kT/C noise of the sample.
+native() runs the SAR search as the logic does, dropping the trial bit when the DAC lies above the held input, and extended() runs the four passes with the dither search.
+DNL and INL come from every transition level, found by bisection and taken after an endpoint fit.
+SNDR comes from a coherent sine of 4096 samples at 2039 cycles, near Nyquist in each mode, at -1 dBFS of 1.2 V, and ENOB is (SNDR - 1.76 dB)/6.02 dB.
+
+The model bench (`python3 -m lepdithersar.model_bench`) makes its own block runs at the sign-off's corner and mismatch sample, so capacitor mismatch is the kit's own draw.
+
+| Parameter | Block run |
+|---|---|
+| bit and dither weights | benches/model_dac.spice: the DAC with its pre-drivers, samplers and comparator load samples mid-scale, then each bit and dither weight toggles alone between windows at code 512; a weight is its top-plate step over the input gain, which is half the summed step of the sampled bits 9 to 4 over vref |
+| threshold | the top-plate difference of the same run at code 512, against the comparator's threshold from a 16-step bisection (benches/model_comparator.spice) |
+| comparator noise | .noise of the comparator core frozen in its integration phase, in the same deck, an estimate |
+| kT/C | 2kT/C of the sampled bottom plates and of the top plates, from the unit capacitance and the measured input gain |
+
+The continuous models that the sign-off simulates give cap_mim_m3_1 a mismatch of 0.47 % um (0.16 % for the 3 um unit), and the older card under libs.ref 2.8 % um.
+The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure ({older} dB at worst).
+The model leaves out the sampler's distortion, the comparator's kickback at its clock edge, which acts as a small offset that depends on the state, and reference settling.
+
+model_agreement (`python3 -m lepdithersar.agreement`) runs the converter at the eight dc_codes inputs beside the same two block runs and prints the largest difference of the codes.
+`make records` runs the model at each corner and writes doc/records.rst with the full DNL and INL of 1023 transitions, the extended transfer of 8184 transitions, both spectra and their plots.
+
+## Logic and flow
+
+`python3 -m lepdithersar.logic` (`make logic`) writes 700 output samples from the model, with an ideal DAC and with one whose bits 9 and 8 and dither weights are off by the amounts the model once read on the drawn DAC.
+tests/logic/sar_logic_tb.sv drives comp from the logic's own bits and dither through those weights, as the comparator would decide at each falling edge, and checks every code and every done pulse.
+The samples cover both modes, every dither fraction, both ends of the range, 19 carries, mode changes and resets in mid-frame, on the RTL and on a Yosys netlist of sky130_fd_sc_hd cells simulated with the kit's Verilog models.
+tests/logic/sar_logic_reset_tb.sv counts every output bit that is X or Z from the release of reset through the first frame, in both modes.
+
+flow/run.py (`make flow`) runs the stock OpenROAD flow of rtl/sar_logic.sv on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) libraries, a 5 % derate and a hold margin of 0.1 ns, and reads the worst slack of each corner from its final report.
+The constraints are in flow/constraint.sdc: comp is read half a period after the comparator's falling-edge decision, and the DAC bits must settle 300 ns before the next decision.
+The flow's own LVS is not used, because its make lvs fails as installed.
 
 ## Layout
 
@@ -103,8 +116,10 @@ The script draws the unit capacitor, the arrays and the wiring, and the driver a
 Each side has an MSB array of 16 by 8 units, common-centroid in its columns, inside a ring of dummy units with both plates on vssa, and an LSB sub-array of 8 by 8 units with a ring of its own and the bridge beside it.
 No top_x wire crosses an LSB-section bottom net.
 The driver row lies under the arrays, with one straight wire from each driver up to its bit's bus.
+The bottom-plate tracks run up the columns in met1 under a vssa met2 sheet that is cut only around each unit's via pad, and the top-plate mesh has a met4 bar down every gap between columns, beside the ring too.
+Every unit then carries the same fringe to its top plate, 1.198 fF to 1.206 fF, and the model reads every bit weight within 0.02 LSB of its ideal (doc/failures.rst has the two layouts before).
 The pre-driver gates stay schematic in their own cell, dac_logic, which cells/dac.py writes beside dac.
-The DAC measures 276.7 um by 69.7 um (19,294 um2) and holds 380 units, 180 dummies and two bridges.
+The DAC measures 276.8 um by 69.7 um (19,301 um2) and holds 380 units, 180 dummies and two bridges.
 
 ![DAC layout](doc/dac_layout.png)
 
@@ -128,6 +143,10 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 | comparator_noise | comparator | input noise, an estimate from .noise | all | short |
 | sampler_switch | sampler, phases | on-resistance, terminal stress, bootstrap start | all | 45 us |
 | nonoverlap_timing | phase generator | phase gaps | all | short |
+| model | command bench: dac and comparator block runs, then the model | native SNDR, extended ENOB, DNL, INL, offset, the older card's margin | all, and 10 samples at ss_cold | two block runs side by side |
+| model_agreement | command bench: converter, native, beside the model's block runs | native codes of model and transistors at the dc_codes inputs | all | 9.5 frames |
+| logic | command bench: Icarus, RTL and netlist | failures of the self-checking bench, unknown outputs after reset | once | seconds |
+| flow | command bench: stock OpenROAD flow of the logic | setup and hold slack at slow and fast, routing and antenna violations, die area | once | 2 minutes |
 
 The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator inputs), xadc.xdac.lsb_p and xadc.xdac.lsb_n (the LSB-section nodes), xadc.b9 to xadc.b0 (the DAC code) and v(code), the output code read as one voltage.
 
@@ -138,7 +157,10 @@ doc/crossings.rst holds the block benches at six crossings outside the sign-off 
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
 Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC, with five runs on the machine at once, took 23.5 s a frame at those settings and 49.1 s with the sparse solver at reltol 1e-5.
-The whole of `.ci/run` took 28.8 minutes (1729 s) on 8 cores in a clean clone of the final design, about 3.5 minutes of them for signoff/dac.toml, and 23.5 minutes in an earlier clean clone whose configuration listed the same benches in another order. Both runs gave the same figures.
+The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt: the model's DAC run took 24 s (two runs on the machine) against 66 s (three runs), and dither_weights 27 s against 51 s, side by side.
+nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of the step of 0.05 ns that it used before, in 16 s alone against 68 s beside one other run.
+The whole of `.ci/run` took {ci_time} on 8 cores in a clean clone of the final design, with twelve sign-off jobs.
+The same run with eight jobs, before those changes, took 39.7 minutes, the last 13 of them in the planted faults' reruns, where the 24 dither_weights samples of the dither_quarter fault went two at a time.
 
 ## Use
 
@@ -152,10 +174,20 @@ The tests of the measurement code, which CI runs:
 
     make test
 
-Both commands install the Python packages they need (pytest and gdstk, from the package registry).
+Both commands install the Python packages they need (pytest, gdstk and numpy, from the package registry).
+
+    make logic      # logic bench and reset test, results in build/logic
+    make flow       # OpenROAD flow of the logic, results in build/flow
+    make records    # the model at each corner: doc/records.rst and its plots (installs matplotlib)
+
+doc/datasheet.rst is written from a sign-off run, for example after `make signoff`, by
+
+    python3 -m lepdithersar.datasheet build/signoff/lepdithersar "what the run was"
+
+from the template doc/datasheet.in.rst.
 `make layout` draws the DAC, `make crossings` and `make mismatch` run the two studies, and `make signoff` runs the sign-off of the converter.
 
-The project needs `signoff`, the sign-off command installed with the design tools, besides ngspice with XSPICE, Icarus Verilog 13, Python 3 with pip, and KLayout's Python ($PYTHON_EXE) for the layout plot.
+The project needs `signoff`, the sign-off command installed with the design tools, besides ngspice with XSPICE, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with pip, and KLayout's Python ($PYTHON_EXE) for the layout plot.
 `signoff run signoff/lepdithersar.toml` runs every bench at the corners of the specification and holds each figure to its limit.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every item still failing is listed in signoff/pending.
