@@ -1,4 +1,4 @@
-.. doc/datasheet.rst is written from this template by python3 -m lepdithersar.datasheet; edit the template
+.. doc/datasheet.rst is written by python3 -m lepdithersar.datasheet from doc/datasheet.in.rst and a sign-off run; edit the template, not the datasheet
 
 lepdithersar datasheet
 ======================
@@ -91,7 +91,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
 
 {figures}
 
-sampler_stress is the one binding row missed.
+sampler_stress, a row of the project, is the one row missed.
 Its devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit, and three attempts (doc/failures.rst) brought it from 2.022 V to 2.011 V.
 The two stretch rows, extended_enob and comparator_noise, gate nothing.
 
@@ -131,7 +131,7 @@ The blocks that are not drawn are estimated from their schematics, each MOS devi
 Corner crossings
 ----------------
 
-The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners (doc/crossings.rst, `make crossings`).
+The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners (doc/crossings.rst, `make crossings`), on the drawn DAC as it was before its met2 sheet and top-plate bars, and not again since.
 Every block works there, and the one row missed is sampler_stress at the three crossings with a 1.98 V supply.
 
 Layout

@@ -70,12 +70,12 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious until measured
      - The bench plate_voltages steps the input by a full scale in alternate frames at every corner, with the project rows plate_peak (1.98 V), plate_low (-0.3 V), plate_above_supply and plate_above_low_supply (0.3 V above vdda, the second at ff_hot with 1.62 V).
        On the extracted DAC it found the worst dip in a decision, not at track start, and the pull-downs of bits 9 and 8 were lengthened (doc/failures.rst).
-     - plate_voltages at every corner, on the extracted DAC: 1.870 V at the highest (ff_hot), -0.199 V at the lowest and 0.082 V above vdda (both ss_cold) in the CI run of the clean clone.
+     - plate_voltages at every corner, on the extracted DAC: 1.866 V at the highest and -0.159 V at the lowest (both ff_hot) and 0.077 V above vdda (ss_cold) in the sign-off run named in doc/datasheet.rst.
    * - 11
      - A frame cost about 100 s and CI 68 of its 120 minutes, 58 of them in the single 25.5-frame run of supply_ripple.
      - serious
      - KLU at reltol 5e-5, chosen from runs side by side that kept every code of dc_codes, extended_step and supply_ripple, and supply_ripple as three runs of 9.5 frames side by side.
-     - The frame time and CI time in the README (23.5 s a frame against 49.1 s, side by side, and 28.8 minutes for .ci/run), and the entries "A frame took 49 s and CI 68 minutes" and "Codes moved by 1/8 LSB with KLU at reltol 1e-4" in doc/failures.rst.
+     - The frame time and CI time in the README (23.5 s a frame against 49.1 s, side by side, and the time of .ci/run), and the entries "A frame took 49 s and CI 68 minutes" and "Codes moved by 1/8 LSB with KLU at reltol 1e-4" in doc/failures.rst.
    * - 12
      - The older cap_mim_m3_1 card gives six times the mismatch of the continuous models that the sign-off simulates.
      - minor
@@ -90,5 +90,5 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - In extended passes 2 to 4 the LSB nodes sit away from their resets with the resets off for 40 us, and the droop figure was taken at a code where lsb_p cannot leak.
      - minor
      - dither_weights holds every LSB-section bit high for its 40 us hold, which leaves both LSB nodes furthest from their resets, and prints the drift referred to the input.
-     - The project row lsb_hold_drift (1/16 LSB) at ff_hot with 1.62 V and 1.98 V, which read 0.0066 LSB and 0.0114 LSB on the extracted DAC.
+     - The project row lsb_hold_drift (1/16 LSB) at ff_hot with 1.62 V and 1.98 V, which read 0.0048 LSB and 0.0117 LSB on the extracted DAC in the sign-off run named in doc/datasheet.rst.
 

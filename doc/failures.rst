@@ -27,6 +27,10 @@ Converter runs took 60 s a frame
    Cause: a transient step argument of 2 ns also capped the internal step at 2 ns.
    Fix: an explicit 20 ns maximum step.
 
+extended_step and power still ran at a 2 ns step
+   Cause: the same missing largest step in those two decks, found when CI took 32 minutes.
+   Fix: 20 ns there too. Rerun beside that sign-off run from its own decks, extended_step at tt read the same four codes in 557 s against the run's 1539 s, and power 2.3806 uW in 306 s against 763 s.
+
 A frame took 49 s and CI 68 minutes
    Cause: the sparse solver at reltol 1e-5, and the 25.5 frames of supply_ripple in one run.
    Fix: KLU at reltol 5e-5, and the quiet run and the two ripple phases of supply_ripple as three runs side by side (9.5 frames each).

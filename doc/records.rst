@@ -10,15 +10,15 @@ SNDR is for a -1 dBFS sine of 4096 samples near Nyquist, with the model's noise 
 =================================== ================== ================== ==================
 Figure                              tt                 ss_cold            ff_hot            
 =================================== ================== ================== ==================
-native DNL (LSB)                    -0.537 to +0.027   -0.484 to +0.010   -0.595 to +0.069  
-native INL (LSB)                    -0.300 to +0.293   -0.281 to +0.270   -0.322 to +0.318  
+native DNL (LSB)                    -0.042 to +0.009   -0.064 to +0.004   -0.013 to +0.047  
+native INL (LSB)                    -0.028 to +0.028   -0.041 to +0.038   -0.046 to +0.051  
 native missing codes                0                  0                  0                 
-extended DNL (LSB13)                -1.000 to +0.152   -1.000 to +0.020   -1.000 to +0.504  
-extended INL (LSB13)                -2.463 to +2.386   -2.321 to +2.215   -2.614 to +2.574  
-extended missing codes, 8 to 8191   24                 39                 24                
-native SNDR (dB)                    60.37              60.49              60.15             
-extended SNDR (dB)                  69.39              70.60              67.84             
-extended ENOB (bit)                 11.23              11.43              10.98             
+extended DNL (LSB13)                -0.336 to +0.075   -0.539 to +0.007   -0.068 to +0.415  
+extended INL (LSB13)                -0.225 to +0.229   -0.347 to +0.318   -0.380 to +0.425  
+extended missing codes, 8 to 8191   0                  0                  0                 
+native SNDR (dB)                    60.66              60.72              60.55             
+extended SNDR (dB)                  74.06              75.27              72.24             
+extended ENOB (bit)                 12.01              12.21              11.71             
 =================================== ================== ================== ==================
 
 .. image:: model_dnl_inl.png

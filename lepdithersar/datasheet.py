@@ -136,7 +136,7 @@ def figure_table(rows, values):
             f"     - {row['figure']}",
             f"     - {source(row)}",
             f"     - {number(value)}",
-            f"     - {where} ({len(values[name])} runs)" if len(values[name]) > 1 else f"     - {where}",
+            f"     - {where}, worst of {len(values[name])}" if len(values[name]) > 1 else f"     - {where}",
             f"     - {limit_text(row)}",
             f"     - {number(spare)}",
             f"     - {status}",

@@ -59,19 +59,20 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
 It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
-The figures below come from the same run, `.ci/run` in a clean clone on 8 cores ({run}).
+The figures below come from the same run, `.ci/run` in a clean clone on 8 cores (commit 5029e1d, 2026-12-24, 29.2 minutes).
 
 The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
 Every row is met at every corner but sampler_stress, which reads 2.011 V at ff_hot against 1.98 V and stays in signoff/pending with its three attempts (doc/failures.rst).
 
-- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner ({dc}), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by {ripple} LSB at every corner.
-- The dither weights read {dither} of their nominal share over 8 mismatch samples at each corner, and the LSB section {lsb_section} against one MSB unit.
-- Analog power at tt is {power} uW against 8 uW.
-- Model, 10 mismatch samples at ss_cold: native SNDR {sndr} dB against 57 dB; extended ENOB {enob} bits over the three corners (stretch, 11.5 bits).
+- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by 0 LSB at every corner.
+- The dither weights read 0.9985 to 1.0028 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
+- Analog power at tt is 2.38 uW against 8 uW.
+- Model, 10 mismatch samples at ss_cold: native SNDR 60.59 to 60.79 dB against 57 dB; extended ENOB 11.71 to 12.21 bits over the three corners (stretch, 11.5 bits).
 - Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner.
-- Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has {setup} ns of setup slack and {hold} ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
+- Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has 54.6 ns of setup slack and 0.145 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
 
-The converter's raw offset is a fraction of an LSB (the model reads {offset} LSB), and the raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
+The raw offset is a fraction of an LSB: the quiet supply_ripple runs put the 511 to 512 transition between -0.06 and +0.18 LSB, and the model, which leaves out the comparator's kickback, at -0.005 LSB.
+The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
 The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail dither_quarter, a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
 
 ## Model
@@ -92,7 +93,7 @@ The model bench (`python3 -m lepdithersar.model_bench`) makes its own block runs
 | kT/C | 2kT/C of the sampled bottom plates and of the top plates, from the unit capacitance and the measured input gain |
 
 The continuous models that the sign-off simulates give cap_mim_m3_1 a mismatch of 0.47 % um (0.16 % for the 3 um unit), and the older card under libs.ref 2.8 % um.
-The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure ({older} dB at worst).
+The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure (55.1 dB at worst).
 The model leaves out the sampler's distortion, the comparator's kickback at its clock edge, which acts as a small offset that depends on the state, and reference settling.
 
 model_agreement (`python3 -m lepdithersar.agreement`) runs the converter at the eight dc_codes inputs beside the same two block runs and prints the largest difference of the codes.
@@ -159,12 +160,12 @@ The converter testbenches use KLU at reltol 5e-5, which gave every code of the s
 Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC, with five runs on the machine at once, took 23.5 s a frame at those settings and 49.1 s with the sparse solver at reltol 1e-5.
 The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt: the model's DAC run took 24 s (two runs on the machine) against 66 s (three runs), and dither_weights 27 s against 51 s, side by side.
 nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of the step of 0.05 ns that it used before, in 16 s alone against 68 s beside one other run.
-The whole of `.ci/run` took {ci_time} on 8 cores in a clean clone of the final design, with twelve sign-off jobs.
+The whole of `.ci/run` took 29.2 minutes (1751 s) on 8 cores in a clean clone of the final design, with twelve sign-off jobs.
 The same run with eight jobs, before those changes, took 39.7 minutes, the last 13 of them in the planted faults' reruns, where the 24 dither_weights samples of the dither_quarter fault went two at a time.
 
 ## Use
 
-The converter at typical, one DC-code run and one extended-mode run side by side, with the DAC drawn and extracted first (10.6 minutes in a clean clone on this machine):
+The converter at typical, one DC-code run and one extended-mode run side by side, with the DAC drawn and extracted first (10.6 minutes in a clean clone of the previous design, before extended_step got its 20 ns largest step; not timed since):
 
     make typical
 
