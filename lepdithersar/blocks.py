@@ -5,7 +5,7 @@ import os
 from . import model, spice
 from .runlog import RunLogError, read_values
 
-DAC_FIGURES = ["base"] + [f"step_b{bit}" for bit in range(9, -1, -1)] + ["step_d2", "step_d1", "step_d0"]
+DAC_FIGURES = ["base"] + model.STEP_NAMES
 COMPARATOR_FIGURES = ["threshold_v", "noise_v"]
 
 

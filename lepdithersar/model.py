@@ -22,6 +22,7 @@ SIGNED_OFF_UNIT_SIGMA = 0.0047 / 3
 OLDER_CARD_UNIT_SIGMA = 0.028 / 3
 
 NATIVE_BITS = 10
+STEP_NAMES = [f"step_b{bit}" for bit in range(9, -1, -1)] + ["step_d2", "step_d1", "step_d0"]
 EXTENDED_BITS = 13
 MID_CODE = 512
 TOP_CODE = 1023
@@ -206,14 +207,13 @@ def from_blocks(dac, comparator, temperature_c):
     step_d2 .. step_d0 (each bit raised on the p side and lowered on the n side), in volts.
     comparator: threshold_v (top_p - top_n at which comp flips) and noise_v (rms).
     """
-    names = [f"step_b{bit}" for bit in range(9, -1, -1)] + ["step_d2", "step_d1", "step_d0"]
-    for name in names + ["base"]:
+    for name in STEP_NAMES + ["base"]:
         if name not in dac:
             raise ModelError(f"{name} missing from the DAC run")
     for name in ("threshold_v", "noise_v"):
         if name not in comparator:
             raise ModelError(f"{name} missing from the comparator run")
-    steps = np.array([dac[name] for name in names], dtype=float)
+    steps = np.array([dac[name] for name in STEP_NAMES], dtype=float)
     if np.any(~np.isfinite(steps)) or np.any(steps <= 0):
         raise ModelError("every DAC step must be a positive number of volts")
 
