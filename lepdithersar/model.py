@@ -107,7 +107,7 @@ def sample(converter, inputs, rng=None):
 
 # static linearity
 
-def transitions(convert, codes, low=-520.0, high=520.0, steps=48):
+def transitions(convert, codes, low, high, steps=48):
     """Lowest input that reads each code or above, by bisection; the transfer must not fall."""
     codes = np.asarray(codes)
     lower = np.full(codes.shape, low)

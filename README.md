@@ -71,7 +71,7 @@ Every row is met at every corner but sampler_stress, which reads 2.011 V at ff_h
 - Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner.
 - Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has 54.6 ns of setup slack and 0.145 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
 
-The raw offset is a fraction of an LSB: the quiet supply_ripple runs put the 511 to 512 transition between -0.06 and +0.18 LSB, and the model, which leaves out the comparator's kickback, at -0.005 LSB.
+The raw offset is a fraction of an LSB: the quiet supply_ripple runs put the 511 to 512 transition between -0.06 and +0.18 LSB, and the model, which leaves out the comparator's kickback, at +0.005 LSB.
 The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
 The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail dither_quarter, a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
 
