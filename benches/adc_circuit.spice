@@ -5,9 +5,8 @@
 * plates about 1 mV the other way for 2 ns.
 .options klu reltol=5e-5 vntol=1e-7 abstol=1e-13
 
-.param tclk=714.2857n
+.include clock.spice
 .param frame={14*tclk}
-.csparam period={tclk}
 .param vcm=0.9
 
 * supplies, stacked on the ripple node

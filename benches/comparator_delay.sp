@@ -3,7 +3,7 @@ comparator decision time, energy, kickback, input capacitance and threshold
 .include ../cells/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period = 714.29n
+.include clock.spice
 .param first = 200n
 .param vcm = 0.91
 .param small = 10u
@@ -26,7 +26,7 @@ rground ground vssa 1
 vlogic vddd 0 {vdd}
 
 * clock, high for the second half of each period
-vclock clocksrc 0 pulse(0 {vdd} {first} 1n 1n {period/2-1n} {period})
+vclock clocksrc 0 pulse(0 {vdd} {first} 1n 1n {tclk/2-1n} {tclk})
 xclockbuf clocksrc 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 xclockbufcap clocksrc 0 0 vddd vddd clkcap sky130_fd_sc_hd__buf_2
 
@@ -35,18 +35,18 @@ xclockbufcap clocksrc 0 0 vddd vddd clkcap sky130_fd_sc_hd__buf_2
 * decisions: first_input, +20u, -20u, -20u, 1.5 V against 0.3 V both ways, +20u
 vbottomp bottomp 0 pwl(0 0
 + {first-150n} 0 {first-149n} {first_input/2}
-+ {first+1*period-150n} {first_input/2} {first+1*period-149n} {center/2+small}
-+ {first+2*period-150n} {center/2+small} {first+2*period-149n} {center/2-small}
-+ {first+4*period-150n} {center/2-small} {first+4*period-149n} {1.5-vcm}
-+ {first+5*period-150n} {1.5-vcm} {first+5*period-149n} {0.3-vcm}
-+ {first+6*period-150n} {0.3-vcm} {first+6*period-149n} {center/2+small})
++ {first+1*tclk-150n} {first_input/2} {first+1*tclk-149n} {center/2+small}
++ {first+2*tclk-150n} {center/2+small} {first+2*tclk-149n} {center/2-small}
++ {first+4*tclk-150n} {center/2-small} {first+4*tclk-149n} {1.5-vcm}
++ {first+5*tclk-150n} {1.5-vcm} {first+5*tclk-149n} {0.3-vcm}
++ {first+6*tclk-150n} {0.3-vcm} {first+6*tclk-149n} {center/2+small})
 vbottomn bottomn 0 pwl(0 0
 + {first-150n} 0 {first-149n} {-first_input/2}
-+ {first+1*period-150n} {-first_input/2} {first+1*period-149n} {-center/2-small}
-+ {first+2*period-150n} {-center/2-small} {first+2*period-149n} {-center/2+small}
-+ {first+4*period-150n} {-center/2+small} {first+4*period-149n} {0.3-vcm}
-+ {first+5*period-150n} {0.3-vcm} {first+5*period-149n} {1.5-vcm}
-+ {first+6*period-150n} {1.5-vcm} {first+6*period-149n} {-center/2-small})
++ {first+1*tclk-150n} {-first_input/2} {first+1*tclk-149n} {-center/2-small}
++ {first+2*tclk-150n} {-center/2-small} {first+2*tclk-149n} {-center/2+small}
++ {first+4*tclk-150n} {-center/2+small} {first+4*tclk-149n} {0.3-vcm}
++ {first+5*tclk-150n} {0.3-vcm} {first+5*tclk-149n} {1.5-vcm}
++ {first+6*tclk-150n} {1.5-vcm} {first+6*tclk-149n} {-center/2-small})
 rdriverp bottomp platep 100
 rdrivern bottomn platen 100
 ctopp platep inp 2.5p
@@ -61,8 +61,8 @@ xload comp 0 0 vddd vddd load sky130_fd_sc_hd__inv_1
 * second copy for input capacitance, inp swept up and down by ramp in 120 ns
 * each way, late in the reset and late in the evaluation of the second decision
 vrampp inpcap 0 pwl(0 {vcm-ramp/2}
-+ {first+period-300n} {vcm-ramp/2} {first+period-180n} {vcm+ramp/2} {first+period-60n} {vcm-ramp/2}
-+ {first+period+100n} {vcm-ramp/2} {first+period+220n} {vcm+ramp/2} {first+period+340n} {vcm-ramp/2})
++ {first+tclk-300n} {vcm-ramp/2} {first+tclk-180n} {vcm+ramp/2} {first+tclk-60n} {vcm-ramp/2}
++ {first+tclk+100n} {vcm-ramp/2} {first+tclk+220n} {vcm+ramp/2} {first+tclk+340n} {vcm-ramp/2})
 vrampn inncap 0 {vcm}
 xcap inpcap inncap clkcap compcap vddacap vssa comparator
 xloadcap compcap 0 0 vddd vddd loadcap sky130_fd_sc_hd__inv_1
@@ -119,9 +119,9 @@ tran 0.05n 5.2u 0 0.5n
 
 meas tran level find v(supply) at=1n
 let half = 0.5*level
-let t1 = 200n + 714.29n
-let t2 = t1 + 714.29n
-let t3 = t2 + 714.29n
+let t1 = 200n + tclk
+let t2 = t1 + tclk
+let t3 = t2 + tclk
 
 * decision times
 let start = t1 - 20n
@@ -141,7 +141,7 @@ end
 let wrong_decisions = 0
 let k = 0
 foreach want 0 1 0 0 1 0 1
-  let tread = 200n + k*714.29n + 350n
+  let tread = 200n + k*tclk + 350n
   meas tran got find v(comp) at=$&tread
   let wrong_decisions = wrong_decisions + abs((got gt half) - $want)
   let k = k + 1
@@ -150,7 +150,7 @@ end
 * comp through the reset after a one and after a zero, against its value at the clock fall
 let resetdisturbance = 0
 foreach cycle 1 2
-  let fall = 200n + $cycle*714.29n + 357n
+  let fall = 200n + $cycle*tclk + 357n
   let held = fall - 2n
   let start = fall
   let stop = fall + 355n
@@ -245,5 +245,6 @@ echo "input_cap_reset_ff = $&input_cap_reset_ff"
 
 echo "offset_mv = $offset_mv"
 echo "supply_shift_uv = $supply_shift_uv"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

@@ -49,7 +49,7 @@ loutn outlevel outn 1
 .control
 set num_threads=1
 save supply clk xdut.outp
-tran 0.01n 60n 0 0.1n
+tran 0.01n 120n 0 0.1n
 meas tran level find v(supply) at=1n
 let half = 0.5*level
 let leaving = 0.9*level
@@ -68,5 +68,6 @@ noise v(xp,xn) vinp dec 100 $&bottom $&stop
 setplot noise2
 let input_noise_uv = inoise_total*1e6
 echo "input_noise_uv = $&input_noise_uv"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

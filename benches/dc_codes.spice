@@ -11,28 +11,38 @@ vripple ripple 0 0
 
 .control
 set num_threads=1
-save v(code) v(vd_src) v(xadc.xdac.lsb_p) v(xadc.xdac.lsb_n)
+save v(code) v(vd_src) v(xadc.xcore.xdac.lsb_p) v(xadc.xcore.xdac.lsb_n) v(xadc.top_p) v(xadc.top_n)
 tran 2n 95.7u 0 20n
+let top_difference = v(xadc.top_p) - v(xadc.top_n)
 let k = 1
 while k <= 8
-  let t_sample = (14*k + 4)*period
-  let t_read = (14*k + 21)*period
+  let t_sample = (14*k + 4)*tclk
+  let t_read = (14*k + 21)*tclk
   let input = -9
   let code_read = -1
   meas tran input find v(vd_src) at=$&t_sample
   meas tran code_read find v(code) at=$&t_read
   echo "input_$&k = $&input"
   echo "code_$&k = $&code_read"
+
+  * residue: the dac holds the decided code in the clock after decision 10, with the comparator
+  * in reset as in the dac block run
+  let t_held = (14*k + 14.6)*tclk
+  let t_track = (14*k + 14.95)*tclk
+  let residue = -9
+  meas tran residue avg top_difference from=$&t_held to=$&t_track
+  echo "residue_$&k = $&residue"
   let k = k + 1
 end
-meas tran lsb_p_min min v(xadc.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_p_max max v(xadc.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_n_min min v(xadc.xdac.lsb_n) from=10u to=95.7u
-meas tran lsb_n_max max v(xadc.xdac.lsb_n) from=10u to=95.7u
+meas tran lsb_p_min min v(xadc.xcore.xdac.lsb_p) from=10u to=95.7u
+meas tran lsb_p_max max v(xadc.xcore.xdac.lsb_p) from=10u to=95.7u
+meas tran lsb_n_min min v(xadc.xcore.xdac.lsb_n) from=10u to=95.7u
+meas tran lsb_n_max max v(xadc.xcore.xdac.lsb_n) from=10u to=95.7u
 compose lsb_low values $&lsb_p_min $&lsb_n_min
 compose lsb_high values $&lsb_p_max $&lsb_n_max
 let lsb_min_v = vecmin(lsb_low)
 let lsb_max_v = vecmax(lsb_high)
 echo "lsb_min_v = $&lsb_min_v"
 echo "lsb_max_v = $&lsb_max_v"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc

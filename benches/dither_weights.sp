@@ -186,6 +186,7 @@ else
   echo droop_uv = $&droop_uv
   echo hold_drift_lsb = $&hold_drift_lsb
 end
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 
 .end

@@ -18,17 +18,18 @@ let native_1 = -1
 let native_2 = -1
 let extended_1 = -1
 let extended_2 = -1
-let t_read = period*35
+let t_read = tclk*35
 meas tran native_1 find v(code) at=$&t_read
-let t_read = period*49
+let t_read = tclk*49
 meas tran native_2 find v(code) at=$&t_read
-let t_read = period*105
+let t_read = tclk*105
 meas tran extended_1 find v(code) at=$&t_read
-let t_read = period*161
+let t_read = tclk*161
 meas tran extended_2 find v(code) at=$&t_read
 echo "native_1 = $&native_1"
 echo "native_2 = $&native_2"
 echo "extended_1 = $&extended_1"
 echo "extended_2 = $&extended_2"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

@@ -2,7 +2,7 @@
 * the threshold by bisection on one decision, then the input noise, an estimate from .noise as in
 * the comparator_noise bench
 
-.param period = 714.29n
+.include clock.spice
 .param first = 200n
 .param vcm = 0.91
 .param first_input = 0
@@ -19,7 +19,7 @@ rground ground vssa 1
 vlogic vddd 0 {vdd}
 
 * clock, high for the second half of each period
-vclock clocksrc 0 pulse(0 {vdd} {first} 1n 1n {period/2-1n} {period})
+vclock clocksrc 0 pulse(0 {vdd} {first} 1n 1n {tclk/2-1n} {tclk})
 xclockbuf clocksrc 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * top plates stepped through their bottom plates 150 ns before the decision
@@ -61,9 +61,9 @@ repeat 16
   set middle = "$&middle"
   alterparam first_input = $middle
   reset
-  tran 0.05n 270n 0 0.5n
+  tran 0.05n 520n 0 0.5n
   meas tran searchlevel find v(supply) at=1n
-  meas tran decided find v(comp) at=265n
+  meas tran decided find v(comp) at=515n
   let topdifference = v(inp) - v(inn)
   meas tran topdiff find topdifference at=199n
   if decided gt 0.5*searchlevel
@@ -88,4 +88,5 @@ noise v(xp,xn) vinp dec 100 $&bottom $&stop
 setplot noise2
 let noise_v = inoise_total
 echo "noise_v = $&noise_v"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc

@@ -132,4 +132,5 @@ end
 let inside = (time ge ten + tw - 60e-9) and (time le ten + tw - 5e-9)
 let common = mean(vcommon * inside) / mean(inside)
 echo "top_common_v = $&common"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc

@@ -1,8 +1,8 @@
 nonoverlap phase gaps
 .include ../cells/nonoverlap.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tclk=714.2857n
+.include clock.spice
 
 * supplies
 vdda vdda_pin 0 {vdd}
@@ -49,5 +49,6 @@ echo "enable_gap_ns = $&enable_gap_ns"
 echo "release_gap_ns = $&release_gap_ns"
 echo "compare_gap_ns = $&compare_gap_ns"
 echo "power_uw = $&power_uw"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

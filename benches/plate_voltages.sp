@@ -9,18 +9,18 @@ vmode mode_src 0 0
 vripple ripple 0 0
 
 .control
-save vdda xadc.top_p xadc.top_n xadc.xdac.lsb_p xadc.xdac.lsb_n
-+ xadc.bp9 xadc.bp8 xadc.bp7 xadc.bp6 xadc.bp5 xadc.bp4
-+ xadc.bn9 xadc.bn8 xadc.bn7 xadc.bn6 xadc.bn5 xadc.bn4
-let t_stop = 57*period
+save vdda xadc.top_p xadc.top_n xadc.xcore.xdac.lsb_p xadc.xcore.xdac.lsb_n
++ xadc.xcore.bp9 xadc.xcore.bp8 xadc.xcore.bp7 xadc.xcore.bp6 xadc.xcore.bp5 xadc.xcore.bp4
++ xadc.xcore.bn9 xadc.xcore.bn8 xadc.xcore.bn7 xadc.xcore.bn6 xadc.xcore.bn5 xadc.xcore.bn4
+let t_stop = 57*tclk
 tran 2n $&t_stop 0 20n
 
 * three frames after the first, each starting from the other end of the range
-let inside = time ge 15*period
+let inside = time ge 15*tclk
 let max_v = -10
 let min_v = 10
 let above_supply_v = -10
-foreach net xadc.top_p xadc.top_n xadc.xdac.lsb_p xadc.xdac.lsb_n xadc.bp9 xadc.bp8 xadc.bp7 xadc.bp6 xadc.bp5 xadc.bp4 xadc.bn9 xadc.bn8 xadc.bn7 xadc.bn6 xadc.bn5 xadc.bn4
+foreach net xadc.top_p xadc.top_n xadc.xcore.xdac.lsb_p xadc.xcore.xdac.lsb_n xadc.xcore.bp9 xadc.xcore.bp8 xadc.xcore.bp7 xadc.xcore.bp6 xadc.xcore.bp5 xadc.xcore.bp4 xadc.xcore.bn9 xadc.xcore.bn8 xadc.xcore.bn7 xadc.xcore.bn6 xadc.xcore.bn5 xadc.xcore.bn4
   let wave = v($net)
   let high = vecmax(wave * inside - 10 * (1 - inside))
   let low = vecmin(wave * inside + 10 * (1 - inside))
@@ -38,5 +38,6 @@ end
 echo "max_v = $&max_v"
 echo "min_v = $&min_v"
 echo "above_supply_v = $&above_supply_v"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

@@ -5,9 +5,9 @@ sampler switch: on-resistance, terminal stress, tracking, hold and power
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * frame timing, 1.4 MHz clock, three clocks of track in a fourteen-clock frame
-.param clock = 714.2857n
-.param ttrack = {3*clock}
-.param frame = {14*clock}
+.include clock.spice
+.param ttrack = {3*tclk}
+.param frame = {14*tclk}
 .param t1 = {ttrack}
 .param t2 = {t1 + frame}
 .param t3 = {t2 + frame}
@@ -46,17 +46,17 @@ cpin vin 0 2p
 
 * phases from the phase generator on vdda, as in the converter, with a supply source of its own
 * track and convert come from the logic through kit buffers on vddd
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {clock/2-1n} {clock})
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclock clock_source clk 50
 vtrack track_in 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+ttrack} {vdd} {t1+ttrack+1n} 0
 + {t2} 0 {t2+1n} {vdd} {t2+ttrack} {vdd} {t2+ttrack+1n} 0
 + {t3} 0 {t3+1n} {vdd} {t3+ttrack} {vdd} {t3+ttrack+1n} 0
 + {t4} 0 {t4+1n} {vdd} {t4+ttrack} {vdd} {t4+ttrack+1n} 0
 + {t5} 0 {t5+1n} {vdd} {t5+ttrack} {vdd} {t5+ttrack+1n} 0)
-vconvert convert_in 0 pwl(0 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd} {t2-clock} {vdd} {t2-clock+1n} 0
-+ {t2+ttrack} 0 {t2+ttrack+1n} {vdd} {t3-clock} {vdd} {t3-clock+1n} 0
-+ {t3+ttrack} 0 {t3+ttrack+1n} {vdd} {t4-clock} {vdd} {t4-clock+1n} 0
-+ {t4+ttrack} 0 {t4+ttrack+1n} {vdd} {t5-clock} {vdd} {t5-clock+1n} 0)
+vconvert convert_in 0 pwl(0 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd} {t2-tclk} {vdd} {t2-tclk+1n} 0
++ {t2+ttrack} 0 {t2+ttrack+1n} {vdd} {t3-tclk} {vdd} {t3-tclk+1n} 0
++ {t3+ttrack} 0 {t3+ttrack+1n} {vdd} {t4-tclk} {vdd} {t4-tclk+1n} 0
++ {t4+ttrack} 0 {t4+ttrack+1n} {vdd} {t5-tclk} {vdd} {t5-tclk+1n} 0)
 xbuffer_track track_in vssa vssa vddd vddd track sky130_fd_sc_hd__buf_2
 xbuffer_convert convert_in vssa vssa vddd vddd convert sky130_fd_sc_hd__buf_2
 vphases_supply phases_supply 0 pwl(0 0 {ramp} {vdd})
@@ -303,5 +303,6 @@ else
   let hold_leak_na = 1e9 * hold_leak
   echo "hold_leak_na = $&hold_leak_na"
 end
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

@@ -19,7 +19,7 @@ save v(code) v(ripple)
 tran 2n 95.7u 0 20n
 let frame = 1
 while frame <= 8
-  let t_read = (14*frame + 21)*period
+  let t_read = (14*frame + 21)*tclk
   let code_read = -1
   meas tran code_read find v(code) at=$&t_read
   echo "code_$&frame = $&code_read"
@@ -29,5 +29,6 @@ let ripple_read = -1
 meas tran ripple_read pp v(ripple) from=10u to=95u
 let ripple_pp_mv = ripple_read*1000
 echo "ripple_pp_mv = $&ripple_pp_mv"
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

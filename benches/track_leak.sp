@@ -6,10 +6,10 @@ track leak, sampled bottom-plate error at the top of the input range
 .include ../cells/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param clock = 714.2857n
-.param ttrack = {3*clock}
-.param t1 = {2*clock}
-.param t2 = {t1 + ttrack + 4*clock}
+.include clock.spice
+.param ttrack = {3*tclk}
+.param t1 = {2*tclk}
+.param t2 = {t1 + ttrack + 4*tclk}
 .param ramp = 100n
 .csparam t1 = {t1}
 .csparam t2 = {t2}
@@ -38,11 +38,11 @@ cinn vinn 0 2p
 
 * two tracks; in the hold between them the plates sit at code 0, so the second track
 * starts with the p plates at vssa
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {clock/2-1n} {clock})
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclock clock_source clk 50
 vtrack track_in 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+ttrack} {vdd} {t1+ttrack+1n} 0
 + {t2} 0 {t2+1n} {vdd} {t2+ttrack} {vdd} {t2+ttrack+1n} 0)
-vconvert convert_in 0 pwl(0 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd} {t2-clock} {vdd} {t2-clock+1n} 0)
+vconvert convert_in 0 pwl(0 0 {t1+ttrack} 0 {t1+ttrack+1n} {vdd} {t2-tclk} {vdd} {t2-tclk+1n} 0)
 xbuffer_track track_in vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 xbuffer_convert convert_in vssd vssd vddd vddd convert sky130_fd_sc_hd__buf_2
 xphases track convert clk phi_t phi_tb phi_s phi_sb en clk_cmp vdda vssa nonoverlap
@@ -157,5 +157,6 @@ else
   let reference_ua = -1e6 * reference_ua
   echo "reference_ua = $&reference_ua"
 end
+echo `sh "$ROOT/benches/cputime.sh"`
 .endc
 .end

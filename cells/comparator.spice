@@ -3,8 +3,10 @@
 .subckt comparator_strongarm inp inn clk outp outn xp xn vdda vssa
 
 * tail
-* long and narrow, so the pair runs near weak inversion for the best gm/id
-xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* long and narrow, so the pair runs near weak inversion for the best gm/id. with the caps below
+* it stretches the integration to average the differential kick at the clock edge, whose sign
+* follows the dac code, as far as the decision time at ss_cold allows
+xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
 * lvt for its low flicker noise. 3 um2 per side gives about 4.5 mV offset sigma
@@ -17,9 +19,10 @@ xinn2 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=
 xinn3 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * integration caps
-* 133 fF each, sized for the input noise at ff_hot. most of the decision energy goes here.
-xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 266 fF each, twice what the input noise needs, to stretch the integration. most of the
+* decision energy goes here.
+xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
 * cross-coupled pair, outn falls when inp wins
 * minimum size, regeneration is short next to the integration

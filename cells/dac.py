@@ -21,10 +21,8 @@ MSB = [
     (3, 1, False, 0.42, 0.42),
 ]
 
-# pull-down length of the largest bits. at l = 0.15 bit 9 dropped the top plate 0.6 V in 2 ns,
-# faster than the minimum holders of the smaller bits follow, and held plates dipped 0.4 V
-# below vssa on the extracted dac. three times the length slows that edge and still settles
-# well inside the half clock.
+# longer pull-downs on bits 9 and 8 slow their falling edge, which at minimum length drags the
+# held plates of the smaller bits below vssa
 DOWN_LENGTH = {9: 0.5, 8: 0.5}
 
 # input, name, label, units, pull-up w and l, pull-down w and l
@@ -40,10 +38,9 @@ LSB = [
 UNIT_SIDE = 3
 LOGIC_CELLS = ("dac_inv", "dac_nand2", "dac_nor2")
 
-# lsb_x load in units, for a bridge of 1 + cp/63 units, taken from the extracted layout rather
-# than counted: it is set so that lsb_section_ratio reads 0.999 on the extracted dac at tt. the
-# extraction puts 34.5 fF (1.7 units) on lsb_x, mostly to the vssa sheet, and the rest of cp
-# covers the fringe of the bridge and of the bit-3 unit that the ratio is taken against.
+# lsb_x load in units, for a bridge of 1 + cp/63 units. it is set on the extracted dac by
+# lsb_section_ratio rather than counted, because the fringe of the bridge and of the bit-3 unit
+# that the ratio is taken against count as well.
 BRIDGE_PARASITIC_UNITS = 2.2
 
 
@@ -102,8 +99,8 @@ def input_stage(bit):
 
 def tristate_driver(side, bit, level, wp, wn):
     net = f"b{side}{bit}"
-    # l = 0.5 on the pull-up: at 0.35 the off lvt channel leaks about 40 nA into vref at ff,
-    # 125 C and 1.62 V while its plate tracks 1.5 V, through short-channel threshold roll-off
+    # l = 0.5 on the pull-up, so that the off lvt channel does not leak into vref while its
+    # plate tracks the input
     return [
         f"xgate_up_{side}{bit} en_buf {level} up_{side}{bit} vdda vssa dac_nand2",
         f"xgate_down_{side}{bit} en_inv {level} down_{side}{bit} vdda vssa dac_nor2",
@@ -126,8 +123,8 @@ def dac():
     lines += [
         "* top plate and lsb node reset",
         "* top: hvt, because a top plate reaches 1.5 V in conversion while the gate sits at vdda,",
-        "* 1.62 V at least. a standard device there leaks 1.4 nA at ff, 125 C and 1.62 V, and the",
-        "* hold drifts 0.5 mV/us. 4 um gives about 15 kohm on 2.6 pF at ss_cold.",
+        "* 1.62 V at least, and a standard device leaks there. 4 um gives about 15 kohm on 2.6 pF",
+        "* at ss_cold.",
         mos("xreset_top_p", "top_p", "phi_tb", "vref", "vdda", PFET_HVT, 4, 0.15),
         mos("xreset_top_n", "top_n", "phi_tb", "vref", "vdda", PFET_HVT, 4, 0.15),
         "* lsb: minimum nmos at vssa, 1 um pmos at vref, each settling 1.3 pF well within track",
@@ -140,8 +137,7 @@ def dac():
         "* drivers",
         "* pull-ups are lvt because their gate drive is vref alone. bits 9 to 4 float while en is",
         "* low, since the sampler holds their plates at vin, up to 1.5 V. their pull-up wells and idle",
-        "* gates therefore sit at vdda. widths follow the plate count down to minimum, for b9 settling",
-        "* in about 25 ns at ss_cold.",
+        "* gates therefore sit at vdda. widths follow the plate count down to minimum.",
         "",
     ]
     for bit, count, sampled, wp, wn in MSB:
@@ -169,9 +165,8 @@ def dac():
         f"xbridge_n lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w={number(bridge_side())} l={number(bridge_side())}",
         "",
         "* lsb-section drivers",
-        "* the holding pull-downs of bits 2 to 0 are wider than settling needs. a small bit",
-        "* falling fast drags the other plates with it, and weaker holders let lsb_p dip about",
-        "* 50 mV below vssa for a nanosecond.",
+        "* the holding pull-downs of bits 2 to 0 are wider than settling needs, because a small",
+        "* bit falling fast drags the other plates below vssa against weaker holders.",
         "",
     ]
 

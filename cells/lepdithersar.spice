@@ -57,6 +57,13 @@ xbc0 c0_r vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_1
 xbdone done_r vssd vssd vddd vddd done sky130_fd_sc_hd__buf_1
 
 * analog core
+xcore vinp vinn vref clk track convert b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0 comp top_p top_n
++ vdda vssa lepdithersar_core
+
+.ends lepdithersar
+
+.subckt lepdithersar_core vinp vinn vref clk track convert b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0
++ comp top_p top_n vdda vssa
 xsamplep vinp bp9 bp8 bp7 bp6 bp5 bp4 phi_s phi_sb vdda vssa sampler
 xsamplen vinn bn9 bn8 bn7 bn6 bn5 bn4 phi_s phi_sb vdda vssa sampler
 xdac top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bn9 bn8 bn7 bn6 bn5 bn4
@@ -93,4 +100,4 @@ cwb6n bn6 vssa 4f
 cwb5n bn5 vssa 4f
 cwb4n bn4 vssa 4f
 
-.ends lepdithersar
+.ends lepdithersar_core

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan, and each finding below was shown with a failing case.
 A second reading of the plan against the specification added finding 9, which changed the sampling scheme.
 A reading of the first landing, checked with runs of its netlist, added findings 10 to 14.
+A reading of the released design added findings 15 to 21, and a reading of the plan for one threshold at every decision added findings 22 to 27 (findings 17, 19 and 21 concern a background calibration that is not built).
 The table keeps the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -91,4 +92,73 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - minor
      - dither_weights holds every LSB-section bit high for its 40 us hold, which leaves both LSB nodes furthest from their resets, and prints the drift referred to the input.
      - The project row lsb_hold_drift (1/16 LSB) at ff_hot with 1.62 V and 1.98 V, which read 0.0048 LSB and 0.0117 LSB on the extracted DAC in the sign-off run named in doc/datasheet.rst.
-
+   * - 15
+     - model_agreement compares integer codes at code centres, so a model with ideal weights and no block runs also reads 0, and about 1.5 LSB of model error passes.
+     - serious
+     - model_agreement also prints residue_agreement_lsb, the top-plate difference after the last decision referred to the input against the model's held input less its DAC level at the decided code.
+     - The project row residue_agreement (0.15 LSB) at every corner, which read 0.055, 0.048 and 0.064 LSB at tt, ss_cold and ff_hot (model_agreement, schematic with the extracted DAC), and tests/test_agreement.py, where one bit weight or the input gain moved by 0.2 LSB reads at least 0.2 LSB on a recorded run and a missing or garbled residue fails.
+   * - 16
+     - The comparator's clock-edge kick is not in the model, and the transistors put the 511 to 512 transition at -0.06 to +0.18 LSB against the model's +0.005 LSB.
+     - serious until measured
+     - The position runs measure the threshold at nine decision positions on nominal devices, and the model adds each position's offset to the comparator-alone threshold (a mismatch sample takes the offsets at half the spread limit either way, because the runs are not repeated per sample).
+     - threshold_spread and the model's extended figures at every corner, and the test in tests/test_agreement.py in which the model with the positions measured before the mend reads the recorded carry codes within 1 LSB13.
+   * - 18
+     - A flat extracted comparator would stop the model benches, which freeze the inner comparator_strongarm.
+     - loses rows
+     - Not built here: the comparator is still a schematic, and the plan draws it as two leaf cells.
+     - Open with the drawn comparator.
+   * - 20
+     - CI time with more drawn cells and the calibration windows.
+     - loses margin
+     - The calibration is not built. The CPU of every bench is now printed by the bench itself and summed by lepdithersar.cputime.
+     - The CPU table in the README, from the clean-clone run.
+   * - 22
+     - Inputs at the centres of 13-bit codes 4088 to 4103 read 4095 three times at tt, because codes decided after a run of kept bits read about 1.5 LSB13 higher than those decided by the first decision of a pass.
+     - breaks the function
+     - The comparator's integration is 3.5 times longer (266 fF caps, tail l = 1.75), which averages the code-dependent kick at the clock edge (doc/failures.rst).
+     - extended_carry at tt (carry_fewest, carry_most), which read 2 and 4 before the mend and 1 and 3 after it, and threshold_spread at every corner.
+   * - 23
+     - The floating tail holds the peak of the plates, so decisions do not start alike.
+     - serious
+     - A pfet holding the tail at vdda was tried and made the spread larger (0.23 LSB against 0.19 LSB at tt), since the thresholds follow the kick and not the tail's start. It is not built.
+     - The position runs of that attempt, recorded in doc/failures.rst.
+   * - 24
+     - A spread of code minus ideal code at inputs 1/8 LSB apart passes a missing code.
+     - serious
+     - extended_carry reads sixteen inputs 1/16 LSB apart and holds the fewest and the most inputs of any inner code to 1 and 3.
+     - extended_carry at tt, and tests/test_conversion.py, where an ideal converter at several offsets reads 2 and 2, a missing code 0 and a doubled code 4.
+   * - 25
+     - The residue agreement cannot see a threshold.
+     - serious
+     - The positions' thresholds are checked by the model reproducing recorded transistor codes at the carry.
+     - tests/test_agreement.py on tests/cases/model/carry_before_mend.json: the codes of the case at 1/8 LSB and of extended_carry before the mend, within 1 LSB13, with code 4095 read as often as recorded, and a model without the positions does not.
+   * - 26
+     - A block run without samplers cannot set the input, and position runs repeated per sample cost about 8,000 s of CPU.
+     - serious
+     - The position runs drive both samplers through the input's source impedance, the extracted DAC, the comparator and the phase generator at the logic's timing, and run once a corner on nominal devices inside the model bench.
+     - The model bench at every corner, its CPU in the README's table, and the tolerance record in doc/failures.rst.
+   * - 27
+     - A tail reset to vssa disables the comparator.
+     - serious if built that way
+     - Not built.
+     - analog_power at tt and comparator_decision at every corner with the mended comparator.
+   * - a
+     - benches/nonoverlap_timing.sp included the standard cells through a fixed install path.
+     - minor
+     - It includes them through $PDK_ROOT as every other deck does.
+     - nonoverlap_timing at tt gave the same gaps (12.438, 12.102 and 12.34 ns) before and after.
+   * - b
+     - The clock period was written in five decks under three names.
+     - minor
+     - benches/clock.spice gives tclk once, as a parameter and as a .control value, and every bench includes it.
+     - comparator_delay, sampler_switch, nonoverlap_timing, the model bench and dc_codes at tt gave the same figures, except comparator_delay, whose period had been written as 714.29n (every figure identical with that value put back).
+   * - c
+     - The lsb_p dip and the b9 settling were given in two or three files with different values, and layout/dac.py retold the history of the layout.
+     - minor
+     - The reason stays beside the device or constant without a figure, and the history with its figures is in doc/failures.rst.
+     - cells/dac.spice regenerated with only comment lines changed, and the layout byte-identical but for the write date.
+   * - d
+     - doc/datasheet.rst said tt for rows that run once or at the flow's own corners, and printed margins to four digits.
+     - minor
+     - The At column names where such a row runs, and margins print three significant digits.
+     - tests/test_datasheet.py.

@@ -42,6 +42,34 @@ Codes moved by 1/8 LSB with KLU at reltol 1e-4
    Fix: KLU at reltol 5e-5, which gave every code of the sparse solver at 1e-5 in dc_codes, extended_step and all three supply_ripple runs, run side by side at tt on the schematic.
    The kick is a dynamic offset of a fraction of an LSB that depends on the DAC state, and the error model must carry it.
 
+Extended mode
+-------------
+
+Code 4095 two 13-bit codes wide at the mid-scale carry
+   extended_carry converts sixteen DC inputs 1/16 LSB apart, at 13-bit codes 4092.25 to 4099.75 of the ideal transfer, where an ideal converter reads two inputs in every code.
+   Run at tt with `signoff sim signoff/lepdithersar.toml extended_carry --corner tt`, on the extracted DAC with the comparator of commit 2c3e17d and the other cells as schematics, the inputs read 4092 4093 4093 4094 4094 4095 4095 4095 4095 4096 4096 4097 4097 4098 4098 4099.
+   Below the carry (N0 = 511) the transfer lies 1/4 to 3/4 LSB13 above the ideal one, and above it (N0 = 512) 1/4 to 3/4 LSB13 below.
+   Code 4095 therefore holds four inputs, and most_inputs reads 4 against at most 3 (fewest_inputs 2).
+   Cause: the comparator's threshold depends on the decision position (next entry).
+   Fix: see "Comparator threshold differs between decision positions" under Comparator.
+
+extended_carry out of order at reltol 1e-4
+   After the comparator mend, extended_carry was run at tt twice side by side, with the converter fixture at KLU reltol 5e-5 and at 1e-4.
+   At 5e-5 the codes rose with the input, one to three in every code. At 1e-4 they read 4091 4092 4094 4093 4093 4094 4094 4096 4097 4095 4098 4098 4096 4097 4100 4100, out of order, with fewest_inputs 0.
+   The longer integration of the mended comparator leaves the decisions no less sensitive to the solver, so the converter testbenches stay at reltol 5e-5.
+
+Position runs started from the operating point
+   The first position runs started in track from the DC operating point.
+   The sampler's bootstrap capacitor then takes its first charge from the operating point instead of from a hold phase, and the flip of second_up moved by 1.5 LSB against a run that converted a whole frame first (tt, schematic sampler, extracted DAC).
+   Fix: every position run begins with one clock of hold, as after any frame, and the first decisions of a pass keep a whole previous frame.
+   With the hold, second_up and last_kept read within 0.02 LSB of runs that converted a whole frame first (both at reltol 5e-5, before the next entry was found).
+
+Decisions decided by the solver in the position runs
+   At KLU reltol 5e-5, vntol 1e-7 (the converter fixture's settings), decision 2 of second_down read keep, drop, keep, keep, drop, keep, drop, drop for inputs 1/2 LSB apart from -254.5 LSB to -258 LSB, so a bisection landed anywhere within about 1 LSB.
+   The top-plate difference before the decision was the same to 0.1 uV in runs that decided differently, and the outputs of the latch then regenerated against the sign of the integrated difference.
+   A largest step of 2 ns instead of 20 ns did not help, and reltol 5e-6 with vntol 1e-8 and abstol 1e-14 gave a monotonic decision with its flip at -256 LSB.
+   Fix: the position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14 (benches/positions.spice), at about 1.6 times the CPU of reltol 5e-5.
+
 Comparator
 ----------
 
@@ -56,6 +84,19 @@ Input noise of 670 uV
 Flicker noise of 185 uV to 200 uV at ff_hot
    Cause: the nfet_01v8 input pair.
    Fix: an nfet_01v8_lvt pair, with about 20 times less flicker noise, at the cost of a larger mismatch coefficient.
+
+Comparator threshold differs between decision positions
+   The position runs (model bench, reltol 5e-6, nominal devices, tt, extracted DAC, other cells schematic) read, before the mend, these offsets of each position's flip from the model's prediction: first_after_low and first_after_high -0.070, first_dither -0.055, second_up +0.008, second_down -0.070, third_up +0.039, third_down +0.055, last_kept +0.117 and last_cleared -0.055 LSB.
+   The 0.17 LSB between last_kept and first_dither is the 1.4 LSB13 by which codes decided after a run of kept bits read high at the mid-scale carry.
+   Read as top-plate differences just before the clock edge, the comparator flipped at +132 uV for last_kept, -124 uV for last_cleared and first_dither, and -256 uV for second_down, so most of the spread is the comparator's and the rest is the DAC level at those codes against the model's weights.
+   Tried: the SR latch replaced by two inverters (no flip moved), a pfet holding the tail at vdda through reset (offsets spread 0.23 LSB against 0.19 LSB), and 200 fF on the tail (0.17 LSB to 0.14 LSB over four positions).
+   Doubling the integration caps halved the comparator's part, and four times the integration time (caps doubled, tail l = 2) brought the four thresholds within 103 uV, but the decision at ss_cold took 51.6 ns.
+   Cause: the thresholds follow the integration time and not the comparator's reset state, which points to the differential part of the kick at the start of evaluation.
+   It changes sign between codes 511 and 512 (about -0.45 mV and +0.6 mV in the first 2 ns, runs at reltol 5e-5), as the bottom-plate drivers behind the two top plates differ with the code, and a short integration gives it weight.
+   Fix: 266 fF integration caps and a tail of l = 1.75, 3.5 times the integration time.
+   The decision at ss_cold then takes 46.4 ns, and the input noise estimate falls to 43 uV to 92 uV (comparator_delay and comparator_noise at the three corners, schematic).
+   extended_carry at tt then read 4092 4093 4093 4093 4094 4095 4095 4095 4096 4096 4096 4097 4097 4098 4098 4099, one to three inputs in every code.
+   threshold_spread stays over its limit at ff_hot, 0.080 LSB with the tail at l = 1.5 (three times the integration, 41.2 ns at ss_cold) and 0.072 LSB at l = 1.75, and it stays in signoff/pending with these attempts.
 
 Sampler
 -------
@@ -100,7 +141,8 @@ Held bottom plates 0.40 V below vssa during a decision
    Cause: when bit 9 fell and bit 8 rose, the bit-9 pull-down (l = 0.15) dropped the top plate 0.6 V in 2 ns.
    bp8, whose pull-up was just turning on, and bp7, held by a minimum pull-down, followed it to -0.40 V and -0.24 V (plate_voltages at tt on the extracted DAC).
    The schematic's estimated wire loads of 35 fF to 67 fF on each bottom net had hidden most of it.
-   Fix: the pull-downs of bits 9 and 8 at l = 0.5. The lowest plate is then -0.20 V at worst (ss_cold) and the b9 step settles in 40 ns at ss_cold.
+   Fix: the pull-downs of bits 9 and 8 at l = 0.5, three times the minimum, which slows the falling edge.
+   The lowest plate is then -0.20 V at worst (ss_cold).
 
 MSB pull-ups leaking into vref during track
    Cause: the lvt pull-ups of bits 9 to 4 at l = 0.35 sit off with their gate at vdda while the plate follows the input to 1.5 V.
@@ -158,6 +200,8 @@ lsb_section_ratio 0.985 on the extracted DAC
    Fix: a 3.05 um bridge (Cp taken as 2.0 units), which read 1.000 at tt on the extracted DAC.
    The top-plate bars down every gap (below) brought the ratio to 0.9956 at tt, and the bridge became 3.055 um (Cp taken as 2.2 units).
    With the met2 sheet it reads 0.9994, 1.0035 and 0.9942 at tt, ss_cold and ff_hot (dither_weights, nominal devices).
+   In the extraction of the present layout, as `signoff sim signoff/lepdithersar.toml dc_codes` writes it, lsb_p carries 34.5 fF (1.7 units) to vssa, mostly to the met2 sheet.
+   The rest of Cp covers the fringe of the bridge and of the bit-3 unit.
 
 Bit 8 0.6 LSB light on the extracted DAC
    Cause: the top-plate bars ran down the gaps between inner columns only, so the units of the two edge columns, which hold half of bit 8, had one bar beside them instead of two and 5 % less fringe to the top plate (1.14 fF a unit against 1.21 fF).

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -130,22 +131,34 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
+def cpu_seconds():
+    """User and system time of this process and of the children that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     work = work_folder()
     try:
-        run_flow(work)
-        setup, hold = worst_slacks(read_report(work / "reports" / STAGE / "6_finish.rpt"))
-        violations = route_violations(read_report(work / "logs" / STAGE / "5_2_route.json"))
-        area = die_area(read_report(work / "logs" / STAGE / "6_report.json"))
-    except FlowError as error:
-        sys.stderr.write(f"flow: {error}\n")
-        return 1
+        try:
+            run_flow(work)
+            setup, hold = worst_slacks(read_report(work / "reports" / STAGE / "6_finish.rpt"))
+            violations = route_violations(read_report(work / "logs" / STAGE / "5_2_route.json"))
+            area = die_area(read_report(work / "logs" / STAGE / "6_report.json"))
+        except FlowError as error:
+            sys.stderr.write(f"flow: {error}\n")
+            return 1
 
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"route_violations = {violations}")
-    print(f"die_area_um2 = {area:.1f}")
-    return 0
+        print(f"setup_slack_ns = {setup:.4f}")
+        print(f"hold_slack_ns = {hold:.4f}")
+        print(f"route_violations = {violations}")
+        print(f"die_area_um2 = {area:.1f}")
+        return 0
+    finally:
+        # on stderr after the figures, as lepdithersar.runlog does
+        sys.stdout.flush()
+        print(f"command cpu time {cpu_seconds():.2f} s", file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

@@ -223,10 +223,8 @@ class Array:
 
     def track(self, canvas, x, bus, rows):
         """A met1 track, with a met2 pad under its bus and under each of its units."""
-        # a track sees the top plates only at its own pads, one per unit. with met2 tracks, or
-        # met1 tracks under strips across the row gaps alone, every row a track passed added
-        # top-plate fringe, and a lone bit-3 unit high in a shared column read 1.6 % heavier
-        # than a bit-9 unit.
+        # a track sees the top plates only at its own pads, one per unit, so that every bit
+        # carries the same fringe a unit however far its track runs
         half = TRACK_WIDTH / 2
         pads = [bus - 0.25] + [self.y(row) - 0.25 for row in rows]
         for centre in pads:
@@ -263,9 +261,7 @@ class Array:
                     run = []
 
         # a bar down every gap, beside the ring too and over the whole height of the units, so
-        # that each unit's bottom plate sees the same top-plate metal. with bars only between
-        # inner columns, the units of the edge columns lost 5 % of their fringe to the top
-        # plate, and bit 8 read 0.6 lsb light on the extracted dac.
+        # that each unit's bottom plate sees the same top-plate metal
         margin = (PITCH_Y - self.side) / 2
         for column in range(self.columns - 1):
             canvas.rect("met4", self.gap(column) - BAR / 2, self.y(1) - margin,
@@ -516,8 +512,8 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
                 continue
             if net == reset:
                 # the reset line rises past the end of the buses and enters the mesh along the
-                # lowest ring gap. a met4 bar across the buses put 0.12 to 0.16 fF of every
-                # bottom net on the top plate, 13 % of a unit for bit 3.
+                # lowest ring gap, because a bar across the buses couples every bottom net to
+                # the top plate
                 stack = bus_top - BUS_WIDTH / 2
                 driver_slice(canvas, rows, pairs[net], gap, stack + 0.2)
                 canvas.square("via2", gap, stack, 0.2)
@@ -541,9 +537,8 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
                 bridge_x + positions[-1] + 0.3, bridge_y + positions[-1] + 0.3)
     canvas.square("via3", bridge_x + bridge + 0.65, centre_y, 0.2)
 
-    # both bars stop at the gap bar beside the ring. carried on over the row gap of the first
-    # inner column, each put 0.19 fF more on the bit of that column (bit 8, and b1 behind
-    # the bridge).
+    # both bars stop at the gap bar beside the ring, because over the first inner column they
+    # add fringe to the bit of that column
     canvas.rect("met4", lsb.gap(lsb.columns - 2) - BAR / 2, centre_y - BAR / 2,
                 bridge_x + 1.0, centre_y + BAR / 2)
     canvas.rect("met4", bridge_x + bridge + 0.485, centre_y - BAR / 2,

@@ -11,10 +11,11 @@ COMPARATOR_FIGURES = ["threshold_v", "noise_v"]
 
 def decks(root, header, netlist, pdk_root):
     return {
-        "dac": spice.block_deck("lepdithersar model, dac steps", header, netlist, pdk_root,
+        "dac": spice.block_deck("lepdithersar model, dac steps", header, netlist, pdk_root, root,
                                 f"{root}/benches/model_dac.spice"),
         "comparator": spice.block_deck("lepdithersar model, comparator threshold and noise", header,
-                                       netlist, pdk_root, f"{root}/benches/model_comparator.spice"),
+                                       netlist, pdk_root, root,
+                                       f"{root}/benches/model_comparator.spice"),
     }
 
 
@@ -53,3 +54,10 @@ def seed():
         return int(word)
     except ValueError:
         raise RunLogError(f"SIGNOFF_SEED = {word!r} is not a number") from None
+
+
+def volts_per_lsb(logs):
+    """Top-plate difference per input LSB, from the DAC run."""
+    if "dac" not in logs:
+        raise RunLogError("no dac run")
+    return model.top_volts_per_lsb(figures(logs["dac"], DAC_FIGURES, "dac"))

@@ -7,6 +7,8 @@ import os
 import re
 import sys
 
+from .runlog import print_cpu_time
+
 LSB_NETS = ["b2", "b1", "b0", "dither_half", "dither_quarter", "dither_eighth"]
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -78,17 +80,20 @@ def lsb_to_top(text):
 def main():
     path = os.environ.get("SIGNOFF_NETLIST")
     try:
-        if not path:
-            raise NetlistError("SIGNOFF_NETLIST is not set")
-        with open(path) as netlist:
-            figures = lsb_to_top(netlist.read())
-    except (OSError, NetlistError) as error:
-        print(f"coupling: {error}", file=sys.stderr)
-        return 1
-    for net, coupling in figures.items():
-        print(f"{net}_ff = {coupling:.4g}")
-    print(f"lsb_to_top_ff = {max(figures.values()):.4g}")
-    return 0
+        try:
+            if not path:
+                raise NetlistError("SIGNOFF_NETLIST is not set")
+            with open(path) as netlist:
+                figures = lsb_to_top(netlist.read())
+        except (OSError, NetlistError) as error:
+            print(f"coupling: {error}", file=sys.stderr)
+            return 1
+        for net, coupling in figures.items():
+            print(f"{net}_ff = {coupling:.4g}")
+        print(f"lsb_to_top_ff = {max(figures.values()):.4g}")
+        return 0
+    finally:
+        print_cpu_time()
 
 
 if __name__ == "__main__":

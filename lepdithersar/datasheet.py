@@ -24,6 +24,14 @@ SOURCES = {
     "logic": "RTL and netlist in Icarus",
     "flow": "routed logic, OpenROAD",
 }
+
+# where the benches that run once take their figures, in place of the corner the run names
+PLACES = {
+    "logic": "once, in Icarus",
+    "flow": "slow and fast corners of the flow",
+    "dac_coupling": "once, on the extraction",
+}
+
 DECISIONS_PER_SAMPLE = 10
 SAMPLE_RATE_HZ = 100e3
 
@@ -44,6 +52,16 @@ def rows_of(configs=CONFIGS):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             rows[row["name"]] = row
     return rows
+
+
+def single_benches(configs=CONFIGS):
+    """Benches with no_corners, which run once."""
+    names = set()
+    for path in configs:
+        for bench in tomllib.loads(Path(path).read_text()).get("bench", []):
+            if "no_corners" in bench:
+                names.add(bench["name"])
+    return names
 
 
 def read_values_csv(path):
@@ -103,13 +121,22 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def number(value):
+def number(value, digits=4):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.4g}"
+    return f"{value:.{digits}g}"
 
 
-def figure_table(rows, values):
+def place(row, where, count, single):
+    bench = row["figure"].split(".")[0]
+    if bench in single:
+        if bench not in PLACES:
+            raise DatasheetError(f"bench {bench} runs once and has no place")
+        where = PLACES[bench]
+    return f"{where}, worst of {count}" if count > 1 else where
+
+
+def figure_table(rows, values, single):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -136,9 +163,9 @@ def figure_table(rows, values):
             f"     - {row['figure']}",
             f"     - {source(row)}",
             f"     - {number(value)}",
-            f"     - {where}, worst of {len(values[name])}" if len(values[name]) > 1 else f"     - {where}",
+            f"     - {place(row, where, len(values[name]), single)}",
             f"     - {limit_text(row)}",
-            f"     - {number(spare)}",
+            f"     - {number(spare, 3)}",
             f"     - {status}",
         ]
     return "\n".join(lines)
@@ -260,7 +287,7 @@ def main(run, description, output=ROOT / "doc" / "datasheet.rst"):
     rows = rows_of()
     values = read_values_csv(run / "spec" / "values.csv")
     text = TEMPLATE.read_text()
-    for key, content in (("figures", figure_table(rows, values)), ("power", power_table(run)),
+    for key, content in (("figures", figure_table(rows, values, single_benches())), ("power", power_table(run)),
                          ("area", area_table(run)), ("older_card", older_card_text(run)),
                          ("run", description)):
         marker = "{" + key + "}"

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .runlog import print_cpu_time
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sar_logic.sv"
@@ -331,13 +332,16 @@ def run(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     try:
-        figures = run(folder)
-    except (OSError, LogicError, model.ModelError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+        try:
+            figures = run(folder)
+        except (OSError, LogicError, model.ModelError) as error:
+            print(f"logic: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+        return 0
+    finally:
+        print_cpu_time()
 
 
 if __name__ == "__main__":

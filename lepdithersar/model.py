@@ -4,6 +4,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from .positions import POSITIONS
+
 VREF_V = 1.2
 LSB_V = VREF_V / 504
 BOLTZMANN = 1.380649e-23
@@ -34,6 +36,8 @@ SINE_CYCLES = 2039
 SINE_DBFS = -1.0
 FULL_SCALE_V = 1.2
 
+POSITION_NAMES = tuple(position.name for position in POSITIONS)
+
 
 class ModelError(ValueError):
     pass
@@ -41,20 +45,28 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Converter:
-    """Bit weights (bit 9 first) and dither weights (1/2, 1/4, 1/8) in LSB, threshold and noise."""
+    """Bit weights (bit 9 first) and dither weights (1/2, 1/4, 1/8) in LSB, threshold and noise.
+
+    threshold is the comparator's alone; offsets holds the further threshold of each decision
+    position, in the order of positions.POSITIONS, and is empty where none was measured.
+    """
 
     bits: tuple = tuple(float(2 ** i) for i in range(9, -1, -1))
     dither: tuple = (0.5, 0.25, 0.125)
     threshold: float = float(MID_CODE)
     comparator_noise: float = 0.0
     sampling_noise: float = 0.0
+    offsets: tuple = ()
 
     def __post_init__(self):
         if len(self.bits) != NATIVE_BITS or len(self.dither) != 3:
             raise ModelError("a converter has ten bit weights and three dither weights")
-        weights = np.array(self.bits + self.dither + (self.threshold,), dtype=float)
+        if len(self.offsets) not in (0, len(POSITIONS)):
+            raise ModelError(f"a converter has no position offsets or {len(POSITIONS)} of them")
+        weights = np.array(self.bits + self.dither + (self.threshold,) + tuple(self.offsets),
+                           dtype=float)
         if not np.all(np.isfinite(weights)):
-            raise ModelError("a weight or the threshold is not a number")
+            raise ModelError("a weight, the threshold or an offset is not a number")
         if min(self.bits) <= 0 or min(self.dither) <= 0:
             raise ModelError("every weight must be positive")
         if self.comparator_noise < 0 or self.sampling_noise < 0:
@@ -63,21 +75,49 @@ class Converter:
 
 # conversion
 
-def native(converter, held, shift=0.0, rng=None):
+def decision_offset(converter, decision, kept, dither_pass):
+    """Threshold of decision 1 to 10 beyond the comparator's own, from the decision positions.
+
+    kept: whether the decision before kept its bit (not used by decision 1).
+    """
+    if not converter.offsets:
+        return 0.0
+    offset = dict(zip(POSITION_NAMES, converter.offsets))
+    if decision == 1 and dither_pass:
+        return offset["first_dither"]
+    if decision == 1:
+        return (offset["first_after_low"] + offset["first_after_high"]) / 2
+    if decision == 2:
+        return np.where(kept, offset["second_up"], offset["second_down"])
+
+    # decisions 4 to 9 have no position of their own. an offset follows the size of the DAC step
+    # into its decision (2^(10 - k) LSB into decision k), so they lie on a line in log2 of that
+    # step between decisions 3 and 10 of the same direction, the measured ends.
+    near = np.where(kept, offset["third_up"], offset["third_down"])
+    far = np.where(kept, offset["last_kept"], offset["last_cleared"])
+    fraction = (decision - 3) / (NATIVE_BITS - 3)
+    return (1 - fraction) * near + fraction * far
+
+
+def native(converter, held, shift=0.0, rng=None, dither_pass=False):
     """Codes of the held inputs (LSB, 0 at mid-scale) with a dither shift, by the SAR search.
 
     comp is high where the DAC level lies above the input, and then the trial bit is dropped.
+    dither_pass marks passes 2 to 4 of extended mode, whose first decision has a position of its
+    own.
     """
     held = np.asarray(held, dtype=float)
     code = np.zeros(held.shape, dtype=int)
     level = np.zeros(held.shape) + shift
+    keep = np.ones(held.shape, dtype=bool)
     for index, weight in enumerate(converter.bits):
         value = 1 << (NATIVE_BITS - 1 - index)
         trial = level + weight
+        threshold = converter.threshold + decision_offset(converter, index + 1, keep, dither_pass)
         noise = 0.0
         if rng is not None and converter.comparator_noise > 0:
             noise = rng.normal(0.0, converter.comparator_noise, held.shape)
-        keep = held + converter.threshold + noise >= trial
+        keep = held + threshold + noise >= trial
         code = code + keep * value
         level = level + keep * weight
     return code
@@ -91,7 +131,7 @@ def extended(converter, held, rng=None):
     kept_bits = []
     for weight in converter.dither:
         trial = shift + weight
-        kept = native(converter, held, trial, rng) >= first
+        kept = native(converter, held, trial, rng, dither_pass=True) >= first
         kept_bits.append(kept.astype(int))
         shift = np.where(kept, trial, shift)
     return 8 * first + 4 * kept_bits[0] + 2 * kept_bits[1] + kept_bits[2]
@@ -103,6 +143,17 @@ def sample(converter, inputs, rng=None):
     if rng is None or converter.sampling_noise == 0:
         return inputs
     return inputs + rng.normal(0.0, converter.sampling_noise, inputs.shape)
+
+
+def dac_level(converter, codes, shift=0.0):
+    """DAC level of native codes in LSB: the weights of the bits set, and the dither shift."""
+    codes = np.asarray(codes, dtype=int)
+    if np.any(codes < 0) or np.any(codes > TOP_CODE):
+        raise ModelError("a native code lies outside 0..1023")
+    level = np.zeros(codes.shape) + shift
+    for index, weight in enumerate(converter.bits):
+        level = level + ((codes >> (NATIVE_BITS - 1 - index)) & 1) * weight
+    return level
 
 
 # static linearity
@@ -200,6 +251,25 @@ def extended_sndr(converter, seed, record=RECORD, cycles=SINE_CYCLES):
 
 # parameters from block runs
 
+def dac_steps(dac):
+    """Top-plate steps of bits 9 to 0 and of the dither weights, in volts."""
+    missing = [name for name in STEP_NAMES if name not in dac]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} missing from the DAC run")
+    steps = np.array([dac[name] for name in STEP_NAMES], dtype=float)
+    if np.any(~np.isfinite(steps)) or np.any(steps <= 0):
+        raise ModelError("every DAC step must be a positive number of volts")
+    return steps
+
+
+def top_volts_per_lsb(dac):
+    """Top-plate difference per input LSB."""
+
+    # the sampled bits carry the input, so the input gain is half their summed step over vref
+    gain = dac_steps(dac)[:SAMPLED_BITS].sum() / (2 * VREF_V)
+    return gain * LSB_V
+
+
 def from_blocks(dac, comparator, temperature_c):
     """Converter from the DAC's top-plate steps and the comparator's threshold and noise.
 
@@ -213,13 +283,9 @@ def from_blocks(dac, comparator, temperature_c):
     for name in ("threshold_v", "noise_v"):
         if name not in comparator:
             raise ModelError(f"{name} missing from the comparator run")
-    steps = np.array([dac[name] for name in STEP_NAMES], dtype=float)
-    if np.any(~np.isfinite(steps)) or np.any(steps <= 0):
-        raise ModelError("every DAC step must be a positive number of volts")
-
-    # the sampled bits carry the input, so the input gain is half their summed step over vref
-    gain = steps[:SAMPLED_BITS].sum() / (2 * VREF_V)
-    volts_per_lsb = gain * LSB_V
+    steps = dac_steps(dac)
+    volts_per_lsb = top_volts_per_lsb(dac)
+    gain = volts_per_lsb / LSB_V
 
     # top_p - top_n = base - gain vd + the steps above code 512; comp is high above threshold_v
     bits = steps[:NATIVE_BITS] / volts_per_lsb
@@ -235,6 +301,47 @@ def from_blocks(dac, comparator, temperature_c):
         comparator_noise=comparator["noise_v"] / volts_per_lsb,
         sampling_noise=np.sqrt(sampled_variance) / LSB_V,
     )
+
+
+def position_shift(converter, position):
+    """Dither shift of a position's pass, from the converter's own first dither weight."""
+    return converter.dither[0] if position.pass_index == 1 else 0.0
+
+
+def predicted_flips(converter):
+    """Input at which each position's decision flips with the comparator's own threshold."""
+    return {position.name: float(dac_level(converter, position.trial,
+                                           position_shift(converter, position)))
+            - converter.threshold for position in POSITIONS}
+
+
+def position_offsets(converter, flips):
+    """Offset of each decision position from the input at which its decision flips.
+
+    flips: position name to the input (LSB, 0 at mid-scale) above which the decision keeps its
+    trial bit. The position's threshold is its trial level less that input, and the offset is
+    that threshold less the comparator's own.
+    """
+    missing = [name for name in POSITION_NAMES if name not in flips]
+    if missing:
+        raise ModelError(f"no flip for {', '.join(missing)}")
+    offsets = {}
+    for position in POSITIONS:
+        try:
+            flip = float(flips[position.name])
+        except (TypeError, ValueError):
+            flip = np.nan
+        if not np.isfinite(flip):
+            raise ModelError(f"the flip of {position.name} is not a number")
+        trial_level = float(dac_level(converter, position.trial, position_shift(converter, position)))
+        offsets[position.name] = trial_level - flip - converter.threshold
+    return offsets
+
+
+def with_positions(converter, flips):
+    """The converter with the offsets of the decision positions from their flips."""
+    offsets = position_offsets(converter, flips)
+    return replace(converter, offsets=tuple(offsets[name] for name in POSITION_NAMES))
 
 
 def with_unit_spread(converter, sigma, seed):

@@ -2,15 +2,38 @@
 
 import json
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, model, spice
+from . import blocks, model, position_runs, spice
 from .runlog import report
 
 OLDER_CARD_DRAWS = 10
+
+# the limit of threshold_spread, which holds the nominal positions at every corner
+SPREAD_LIMIT_LSB = 1 / 16
+POSITION_JOBS = 3
+
+
+def limit_offsets():
+    """Position offsets half the spread limit either way, kept against cleared and the first
+    decisions of a pass against those after a kept bit."""
+    high = ("first_after_low", "first_after_high", "second_up", "third_up", "last_kept")
+    return tuple(SPREAD_LIMIT_LSB / 2 * (1 if name in high else -1) for name in model.POSITION_NAMES)
+
+
+def position_figures(converter, thresholds_v, volts_per_lsb):
+    """Each position's offset in the model, and the spread of the comparator's thresholds."""
+    offsets = dict(zip(model.POSITION_NAMES, converter.offsets))
+    figures = {f"offset_{name}_lsb": value for name, value in offsets.items()}
+    figures["offset_spread_lsb"] = max(offsets.values()) - min(offsets.values())
+    thresholds = [thresholds_v[name] / volts_per_lsb for name in model.POSITION_NAMES]
+    figures.update({f"threshold_{name}_lsb": value
+                    for name, value in zip(model.POSITION_NAMES, thresholds)})
+    figures["threshold_spread_lsb"] = max(thresholds) - min(thresholds)
+    return figures
 
 
 def figures(converter, seed, folder=None):
@@ -55,9 +78,25 @@ def figures(converter, seed, folder=None):
 def main():
     def compute():
         folder, header, netlist, pdk_root = spice.environment()
-        logs = spice.run(folder, blocks.decks(Path.cwd(), header, netlist, pdk_root))
+        root = Path.cwd()
+        logs = spice.run(folder, blocks.decks(root, header, netlist, pdk_root))
         converter = blocks.converter(logs, blocks.temperature())
-        return figures(converter, blocks.seed(), folder)
+        seed = blocks.seed()
+
+        # position runs on nominal devices only; a mismatch sample takes the positions at the
+        # spread limit, since repeating the runs for every sample would cost more than the rest
+        # of the sign-off
+        if seed == 0:
+            flips, thresholds_v, runs = position_runs.measure(
+                Path(folder) / "positions", header, netlist, pdk_root, root,
+                model.predicted_flips(converter), jobs=POSITION_JOBS)
+            converter = model.with_positions(converter, flips)
+            extra = position_figures(converter, thresholds_v, blocks.volts_per_lsb(logs))
+            extra["position_runs"] = runs
+        else:
+            converter = replace(converter, offsets=limit_offsets())
+            extra = {}
+        return {**figures(converter, seed, folder), **extra}
 
     return report("model", compute)
 

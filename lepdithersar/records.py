@@ -22,13 +22,14 @@ def load(path):
         parameters = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise model.ModelError(f"{path}: {error}") from None
-    names = ("bits", "dither", "threshold", "comparator_noise", "sampling_noise")
+    names = ("bits", "dither", "threshold", "comparator_noise", "sampling_noise", "offsets")
     if sorted(parameters) != sorted(names):
         raise model.ModelError(f"{path}: parameters {sorted(parameters)} are not {sorted(names)}")
     return model.Converter(bits=tuple(parameters["bits"]), dither=tuple(parameters["dither"]),
                            threshold=float(parameters["threshold"]),
                            comparator_noise=float(parameters["comparator_noise"]),
-                           sampling_noise=float(parameters["sampling_noise"]))
+                           sampling_noise=float(parameters["sampling_noise"]),
+                           offsets=tuple(parameters["offsets"]))
 
 
 def missing_codes(levels):

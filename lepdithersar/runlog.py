@@ -1,6 +1,7 @@
 """Reading the `name = value` lines that the benches print."""
 
 import re
+import resource
 import sys
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -45,13 +46,32 @@ def codes(values, prefix, count, top):
     return out
 
 
+def cpu_seconds():
+    """User and system time of this process and of the children that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu_time():
+    """The cpu time on stderr, which the sign-off's command.log holds beside stdout, so that stdout
+    carries figures alone and a failed run prints none."""
+    # the figures go out first, so that the line cannot land inside one of them
+    sys.stdout.flush()
+    print(f"command cpu time {cpu_seconds():.2f} s", file=sys.stderr, flush=True)
+
+
 def report(bench, compute):
-    """Prints the figures that compute() returns; a failure goes to stderr with exit status 1."""
+    """Prints the figures that compute() returns, then the cpu time; a failure goes to stderr
+    with exit status 1."""
     try:
-        figures = compute()
-    except (OSError, RunLogError, ValueError) as error:
-        print(f"{bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        try:
+            figures = compute()
+        except (OSError, RunLogError, ValueError) as error:
+            print(f"{bench}: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    finally:
+        print_cpu_time()

@@ -21,10 +21,17 @@ def kit_cells(pdk_root):
     return f"{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def block_deck(title, header, netlist, pdk_root, body):
+def root_variable(root):
+    """$ROOT for the bench files, which the sign-off fills in only in the decks that it runs."""
+    # setcs keeps the case of the path, which set would lower
+    return [".control", f'setcs ROOT = "{root}"', ".endc"]
+
+
+def block_deck(title, header, netlist, pdk_root, root, body):
     """A block's run: models, the listed cells, the kit's logic cells, then the body file."""
     return "\n".join([
         title,
+        *root_variable(root),
         f".include {header}",
         f".include {netlist}",
         f".include {kit_cells(pdk_root)}",
@@ -39,6 +46,7 @@ def converter_deck(title, header, netlist, pdk_root, root, lines):
     logic = f"{root}/build/rtl/sar_logic.vvp"
     return "\n".join([
         title,
+        *root_variable(root),
         f".include {header}",
         f".include {netlist}",
         f".include {root}/cells/lepdithersar.spice",

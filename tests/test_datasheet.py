@@ -48,7 +48,47 @@ def test_missing_or_garbled_values_fail(tmp_path):
 
 def test_row_without_a_value_fails():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.figure_table({"model_sndr": ROWS["model_sndr"]}, {})
+        datasheet.figure_table({"model_sndr": ROWS["model_sndr"]}, {}, set())
+
+
+def at_and_margin(table, name):
+    lines = table.splitlines()
+    start = lines.index(f"   * - {name}")
+    return lines[start + 4].removeprefix("     - "), lines[start + 6].removeprefix("     - ")
+
+
+def test_bench_run_once_reads_its_place():
+    rows = {"logic_bench": ROWS["logic_bench"], "lsb_coupling": ROWS["lsb_coupling"],
+            "flow_hold_slack": ROWS["flow_hold_slack"], "plate_low": ROWS["plate_low"]}
+    values = {"logic_bench": [("tt", 0.0)], "lsb_coupling": [("tt", 0.00118)],
+              "flow_hold_slack": [("tt", 0.1449)], "plate_low": [("tt", -0.1), ("ff_hot", -0.16)]}
+    table = datasheet.figure_table(rows, values, datasheet.single_benches())
+    assert at_and_margin(table, "logic_bench")[0] == "once, in Icarus"
+    assert at_and_margin(table, "lsb_coupling")[0] == "once, on the extraction"
+    assert at_and_margin(table, "flow_hold_slack")[0] == "slow and fast corners of the flow"
+    assert at_and_margin(table, "plate_low")[0] == "ff_hot, worst of 2"
+
+
+def test_every_bench_run_once_has_a_place():
+    single = datasheet.single_benches()
+    assert {"logic", "flow", "dac_coupling"} <= single
+    assert single <= set(datasheet.PLACES)
+    row = {"name": "once", "figure": "unplaced.value", "max": 1}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_table({"once": row}, {"once": [("tt", 0.5)]}, {"unplaced"})
+
+
+def test_margin_to_three_digits_and_worst_to_four():
+    rows = {"plate_low": {"name": "plate_low", "figure": "plate_voltages.min_v", "min": -0.3},
+            "sampler_stress": {"name": "sampler_stress", "figure": "sampler_switch.max_stress_v", "max": 1.98},
+            "dac_settling": {"name": "dac_settling", "figure": "dither_weights.settle_ns", "max": 300}}
+    values = {"plate_low": [("ff_hot", -0.1594)], "sampler_stress": [("ff_hot", 2.01094)],
+              "dac_settling": [("ss_cold", 41.3)]}
+    table = datasheet.figure_table(rows, values, set())
+    assert at_and_margin(table, "plate_low")[1] == "0.141"
+    assert at_and_margin(table, "sampler_stress")[1] == "-0.0309"
+    assert at_and_margin(table, "dac_settling")[1] == "259"
+    assert "     - -0.1594" in table.splitlines()
 
 
 def test_area_estimate_of_one_device():

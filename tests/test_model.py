@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from lepdithersar import agreement, blocks, model, model_bench
+from lepdithersar import blocks, model, model_bench, positions
 from lepdithersar.runlog import RunLogError
 
 IDEAL = model.Converter()
@@ -211,39 +211,6 @@ def test_ideal_bench_figures():
     assert figures["full_scale_high_v"] == pytest.approx(511 * model.LSB_V)
 
 
-def agreement_logs(codes, weights=None):
-    inputs = [(code - 511.5) * model.LSB_V for code in agreement.DC_TEST_CODES]
-    lines = [f"input_{k} = {v:.6f}\ncode_{k} = {c}" for k, (v, c) in enumerate(zip(inputs, codes), start=1)]
-    return {"converter": "\n".join(lines) + "\n", "dac": dac_run(weights), "comparator": comparator_run()}
-
-
-def test_agreement_of_an_ideal_converter():
-    figures = agreement.figures(agreement_logs(list(agreement.DC_TEST_CODES)), 25)
-    assert figures["agreement_lsb"] == 0
-
-
-def test_agreement_picks_the_worst_code_either_way():
-    codes = list(agreement.DC_TEST_CODES)
-    codes[2] += 1
-    codes[6] -= 2
-    assert agreement.figures(agreement_logs(codes), 25)["agreement_lsb"] == 2
-    codes = list(agreement.DC_TEST_CODES)
-    codes[2] -= 2
-    codes[6] += 1
-    assert agreement.figures(agreement_logs(codes), 25)["agreement_lsb"] == 2
-
-
-def test_agreement_with_a_missing_or_garbled_code_fails():
-    logs = agreement_logs(list(agreement.DC_TEST_CODES))
-    logs["converter"] = logs["converter"].replace("code_4 = 441", "code_4 = 441.5")
-    with pytest.raises(RunLogError):
-        agreement.figures(logs, 25)
-    logs = agreement_logs(list(agreement.DC_TEST_CODES))
-    logs["converter"] = logs["converter"].replace("code_8 = 1013\n", "")
-    with pytest.raises(RunLogError):
-        agreement.figures(logs, 25)
-
-
 def test_heavy_lsb_section_is_searched_over_its_whole_range():
     # a bridge of two units doubles every weight behind it, so the top code needs more input
     heavy = replace(IDEAL, bits=IDEAL.bits[:7] + (8.0, 4.0, 2.0), dither=(1.0, 0.5, 0.25))
@@ -252,3 +219,108 @@ def test_heavy_lsb_section_is_searched_over_its_whole_range():
     dnl, _ = model.linearity(model.extended_transitions(heavy))
     assert dnl.min() == pytest.approx(-1, abs=0.01)
     assert model_bench.figures(heavy, 0)["native_sndr_db"] < 57
+
+
+# decision positions
+
+def offsets_on(name, offset):
+    return tuple(offset if other == name else 0.0 for other in model.POSITION_NAMES)
+
+
+def flips_of(converter, moved=None):
+    """Flips of every position of the converter with its comparator threshold alone, some moved."""
+    moved = moved or {}
+    flips = {}
+    for position in positions.POSITIONS:
+        level = model.dac_level(converter, position.trial, position.shift)
+        flips[position.name] = float(level) - converter.threshold - moved.get(position.name, 0.0)
+    return flips
+
+
+def test_zero_offsets_give_the_same_codes():
+    zero = replace(IDEAL, offsets=(0.0,) * len(positions.POSITIONS))
+    rng = np.random.default_rng(5)
+    x = rng.uniform(-515, 515, 20000)
+    assert np.array_equal(model.native(zero, x), model.native(IDEAL, x))
+    assert np.array_equal(model.extended(zero, x), model.extended(IDEAL, x))
+    assert np.array_equal(model.native_transitions(zero), model.native_transitions(IDEAL))
+
+
+def test_flips_of_the_comparator_alone_give_zero_offsets():
+    tilted = replace(IDEAL, bits=(511.8,) + IDEAL.bits[1:], threshold=512.1)
+    offsets = model.position_offsets(tilted, flips_of(tilted))
+    assert offsets == pytest.approx({name: 0.0 for name in model.POSITION_NAMES}, abs=1e-9)
+
+
+def test_a_later_flip_is_a_positive_offset():
+    # last_kept flips 0.1 LSB below 510/511, so its threshold lies 0.1 LSB above the comparator's
+    flips = flips_of(IDEAL, {"last_kept": 0.1})
+    assert flips["last_kept"] == pytest.approx(-1.1)
+    converter = model.with_positions(IDEAL, flips)
+    assert converter.offsets == pytest.approx(offsets_on("last_kept", 0.1))
+    assert model.native(converter, np.array([-1.05, -1.15]))[0] == 511
+    assert model.native(converter, np.array([-1.15]))[0] == 510
+    assert model.native(IDEAL, np.array([-1.05]))[0] == 510
+
+
+@pytest.mark.parametrize("position", [p for p in positions.POSITIONS if p.name != "first_dither"],
+                         ids=lambda p: p.name)
+def test_a_position_moves_the_transition_of_its_own_trial_code(position):
+    moved = replace(IDEAL, offsets=offsets_on(position.name, 0.06))
+    share = 0.5 if position.name.startswith("first_after") else 1.0
+    levels = model.native_transitions(moved)
+    ideal = model.native_transitions(IDEAL)
+    assert levels[position.trial - 1] == pytest.approx(ideal[position.trial - 1] - share * 0.06,
+                                                       abs=1e-9)
+
+
+def test_last_kept_moves_its_own_transitions_only():
+    moved = replace(IDEAL, offsets=offsets_on("last_kept", 0.15))
+    levels = model.native_transitions(moved)
+
+    # level k is the transition from code k to code k + 1
+    assert levels[510] == pytest.approx(-1.15, abs=1e-9)
+    assert levels[2] == pytest.approx(-509.15, abs=1e-9)
+    for code in (512, 513, 256, 768, 384, 640, 64):
+        assert levels[code - 1] == pytest.approx(code - 512, abs=1e-9)
+
+    # decisions 4 to 9 after a kept bit take a share on a line in log2 of their step
+    assert levels[509] == pytest.approx(-2 - 6 / 7 * 0.15, abs=1e-9)
+    assert levels[191] == pytest.approx(-320 - 1 / 7 * 0.15, abs=1e-9)
+
+
+def test_last_kept_moves_the_extended_codes_of_511_only():
+    moved = replace(IDEAL, offsets=offsets_on("last_kept", 0.05))
+    levels = model.extended_transitions(moved)
+
+    # level index i is the lowest input of code i + 8
+    for code in range(4088, 4096):
+        assert levels[code - 8] == pytest.approx((code - 4096) / 8 - 0.05, abs=1e-9)
+    for code in range(4096, 4104):
+        assert levels[code - 8] == pytest.approx((code - 4096) / 8, abs=1e-9)
+
+
+def test_first_dither_moves_the_extended_codes_of_512_only():
+    moved = replace(IDEAL, offsets=offsets_on("first_dither", 0.05))
+    levels = model.extended_transitions(moved)
+    for code in range(4089, 4097):
+        assert levels[code - 8] == pytest.approx((code - 4096) / 8, abs=1e-9)
+    for code in range(4097, 4104):
+        assert levels[code - 8] == pytest.approx((code - 4096) / 8 - 0.05, abs=1e-9)
+    assert np.array_equal(model.native_transitions(moved), model.native_transitions(IDEAL))
+
+
+def test_missing_or_garbled_flip_fails():
+    flips = flips_of(IDEAL)
+    del flips["third_down"]
+    with pytest.raises(model.ModelError):
+        model.position_offsets(IDEAL, flips)
+    for word in (math.nan, math.inf, None, "x"):
+        flips = flips_of(IDEAL)
+        flips["second_up"] = word
+        with pytest.raises(model.ModelError):
+            model.with_positions(IDEAL, flips)
+    with pytest.raises(model.ModelError):
+        replace(IDEAL, offsets=(0.0,) * 3)
+    with pytest.raises(model.ModelError):
+        replace(IDEAL, offsets=offsets_on("last_cleared", math.nan))

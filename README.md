@@ -27,7 +27,7 @@ The analog blocks are hand-written SPICE on the kit's devices, the conversion lo
 | dac_logic | cells/dac.spice (written by cells/dac.py) | pre-driver gates of the DAC drivers, schematic |
 | comparator | cells/comparator.spice | StrongARM latch with an SR latch |
 | sar_logic | rtl/sar_logic.sv | 14-clock frames, SAR register, four-pass dither search, output register |
-| top | cells/lepdithersar.spice | the blocks, the logic in d_cosim and the kit buffers; the testbench includes the leaf cells |
+| top | cells/lepdithersar.spice | the logic in d_cosim, the kit buffers and the analog core lepdithersar_core (the four blocks and their wiring); the testbench includes the leaf cells |
 
 No block is a feedback amplifier and none is self-biased: the comparator is clocked, and every switch and driver is set by the phases or the logic.
 So no stability or start-up row applies.
@@ -91,12 +91,35 @@ The model bench (`python3 -m lepdithersar.model_bench`) makes its own block runs
 | threshold | the top-plate difference of the same run at code 512, against the comparator's threshold from a 16-step bisection (benches/model_comparator.spice) |
 | comparator noise | .noise of the comparator core frozen in its integration phase, in the same deck, an estimate |
 | kT/C | 2kT/C of the sampled bottom plates and of the top plates, from the unit capacitance and the measured input gain |
+| threshold of each decision position | the position runs (lepdithersar/position_runs.py, benches/positions.spice), on nominal devices only |
 
 The continuous models that the sign-off simulates give cap_mim_m3_1 a mismatch of 0.47 % um (0.16 % for the 3 um unit), and the older card under libs.ref 2.8 % um.
 The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure (55.1 dB at worst).
-The model leaves out the sampler's distortion, the comparator's kickback at its clock edge, which acts as a small offset that depends on the state, and reference settling.
+The model leaves out the sampler's distortion and reference settling.
+
+The comparator's threshold is not the same for every decision, because the kick at the start of an evaluation depends on the DAC code.
+In extended mode the sub-bin bits are decided by whichever decision resolves the transition next to N0, so a difference between decisions becomes DNL at the carries.
+The position runs measure the threshold at nine decision positions (lepdithersar/positions.py).
+
+| Position | Decision | Path to it |
+|---|---|---|
+| first_after_low, first_after_high | 1 of pass 1 | after a whole frame at -1.19 V or +1.19 V |
+| first_dither | 1 of pass 2 | after pass 1 of the same sample, with the 1/2 LSB shift |
+| second_up, second_down | 2 | after decision 1 kept or cleared its bit (256 LSB step up or down) |
+| third_up, third_down | 3 | after a 128 LSB step up or down |
+| last_kept, last_cleared | 10 | after decisions 2 to 9 all kept or all cleared their bit (codes 511 and 513) |
+
+Each run is a block of the analog core (lepdithersar_core: both samplers driven through the input's source impedance, the extracted DAC with its pre-drivers, the comparator and the phase generator) with the logic's outputs as waveforms through the kit's buffers at the logic's own timing.
+It starts with one clock of hold, so that the sampler's bootstrap capacitor charges as after any frame, and stops at the measured decision.
+The search starts at the flip that the model predicts from its weights and comparator-alone threshold, steps out until the decision changes and bisects to 1/128 LSB.
+The runs use KLU at reltol 5e-6, vntol 1e-8 and abstol 1e-14, because at the converter's reltol 5e-5 a decision within about 1 LSB of its threshold is decided by the solver (doc/failures.rst).
+The model bench prints each position's comparator threshold (the top-plate difference at its flip, referred to the input) and their spread, threshold_spread_lsb, and the model adds each position's offset to the comparator-alone threshold of the decisions that it stands for.
+Decisions 4 to 9 lie on a line in log2 of the DAC step between decisions 3 and 10 of the same direction (model.decision_offset).
+The position runs cost more than the rest of the model bench together, so they run once a corner on nominal devices, and a mismatch sample takes offsets of half the threshold_spread limit either way instead.
 
 model_agreement (`python3 -m lepdithersar.agreement`) runs the converter at the eight dc_codes inputs beside the same two block runs and prints the largest difference of the codes.
+It also prints residue_agreement_lsb: the top-plate difference after the last decision, referred to the input with the DAC run's base and gain, against the model's held input less its DAC level at the decided code.
+That figure checks the held input and the bit weights; a threshold shows only when a code flips, so the positions are checked instead by tests/test_agreement.py, in which the model with the positions measured before the comparator mend reads the recorded codes at the mid-scale carry.
 `make records` runs the model at each corner and writes doc/records.rst with the full DNL and INL of 1023 transitions, the extended transfer of 8184 transitions, both spectra and their plots.
 
 ## Logic and flow
@@ -134,6 +157,7 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 |---|---|---|---|---|
 | dc_codes | converter, native | eight DC inputs at code centres, endpoint fit, lsb node range | all | 9.5 frames |
 | extended_step | converter, both modes | 13-bit step for inputs 3/8 LSB apart, agreement of the modes | all | 11.6 frames |
+| extended_carry | converter, extended, command bench | fewest and most of sixteen inputs 1/16 LSB apart held by any code across the mid-scale carry | tt | four runs of 17 frames side by side |
 | supply_ripple | converter, native, command bench | mean shift of eight mid-scale codes under 50 mV of ripple, two phases | all | three runs of 9.5 frames side by side |
 | plate_voltages | converter, native | peak and lowest plate voltages with full-scale steps in alternate frames | all, and ff_hot at 1.62 V | 4 frames |
 | power | converter, native | analog power from vdda and vref over three frames | tt | 4 frames |
@@ -144,12 +168,12 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 | comparator_noise | comparator | input noise, an estimate from .noise | all | short |
 | sampler_switch | sampler, phases | on-resistance, terminal stress, bootstrap start | all | 45 us |
 | nonoverlap_timing | phase generator | phase gaps | all | short |
-| model | command bench: dac and comparator block runs, then the model | native SNDR, extended ENOB, DNL, INL, offset, the older card's margin | all, and 10 samples at ss_cold | two block runs side by side |
-| model_agreement | command bench: converter, native, beside the model's block runs | native codes of model and transistors at the dc_codes inputs | all | 9.5 frames |
+| model | command bench: dac and comparator block runs, the position runs, then the model | native SNDR, extended ENOB, DNL, INL, offset, the older card's margin, threshold_spread | all, and 10 samples at ss_cold | two block runs side by side, then about 55 position runs of 5 to 20 clocks, three at a time |
+| model_agreement | command bench: converter, native, beside the model's block runs | native codes of model and transistors at the dc_codes inputs, residue after the last decision | all | 9.5 frames |
 | logic | command bench: Icarus, RTL and netlist | failures of the self-checking bench, unknown outputs after reset | once | seconds |
 | flow | command bench: stock OpenROAD flow of the logic | setup and hold slack at slow and fast, routing and antenna violations, die area | once | 2 minutes |
 
-The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator inputs), xadc.xdac.lsb_p and xadc.xdac.lsb_n (the LSB-section nodes), xadc.b9 to xadc.b0 (the DAC code) and v(code), the output code read as one voltage.
+The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator inputs), xadc.xcore.xdac.lsb_p and xadc.xcore.xdac.lsb_n (the LSB-section nodes), xadc.b9 to xadc.b0 (the DAC code) and v(code), the output code read as one voltage.
 
 Two studies run outside CI and are recorded with their commands.
 doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (4.52 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`).
