@@ -82,7 +82,7 @@ After reset the first done comes at the end of the first complete output sample.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of .ci/run in a clean clone of commit 5029e1d on 8 cores (signoff run signoff/lepdithersar.toml with twelve jobs, 1751 s for the whole of .ci/run), on 2026-12-24.
+Every figure below comes from one run of .ci/run in a clean clone of commit ec1ce4d on 8 cores (signoff run signoff/lepdithersar.toml with twelve jobs, 2558 s for the whole of .ci/run), on 2026-12-25.
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
 The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
@@ -106,7 +106,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 0.0012
      - tt, worst of 3
      - at most 1.5 LSB
-     - 1.499
+     - 1.5
      - met
    * - dither_half
      - dither_weights.half_ratio
@@ -114,7 +114,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 1.002
      - ff_hot sample 1, worst of 24
      - 0.65 to 1.35
-     - 0.3482
+     - 0.348
      - met
    * - dither_quarter
      - dither_weights.quarter_ratio
@@ -122,7 +122,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 0.9985
      - ff_hot sample 5, worst of 24
      - 0.65 to 1.35
-     - 0.3485
+     - 0.349
      - met
    * - dither_eighth
      - dither_weights.eighth_ratio
@@ -130,7 +130,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 1.003
      - ff_hot sample 6, worst of 24
      - 0.65 to 1.35
-     - 0.3472
+     - 0.347
      - met
    * - extended_step
      - extended_step.code_step
@@ -143,18 +143,18 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - supply_ripple
      - supply_ripple.mean_shift_lsb
      - extracted DAC, other blocks schematic
-     - 0
-     - tt, worst of 3
+     - 0.125
+     - ff_hot, worst of 3
      - at most 0.5 LSB
-     - 0.5
+     - 0.375
      - met
    * - analog_power
      - power.analog_power_uw
      - extracted DAC, other blocks schematic
-     - 2.381
+     - 3.372
      - tt
      - at most 8 uW
-     - 5.619
+     - 4.63
      - met
    * - function_typical
      - extended_step.mode_agreement_lsb
@@ -178,7 +178,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 60.59
      - ss_cold sample 10, worst of 10
      - at least 57 dB
-     - 3.593
+     - 3.59
      - met
    * - model_agreement
      - model_agreement.agreement_lsb
@@ -192,7 +192,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - logic.failures
      - RTL and netlist in Icarus
      - 0
-     - tt
+     - once, in Icarus
      - at most 0
      - 0
      - met
@@ -200,7 +200,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - logic.unknown_outputs
      - RTL and netlist in Icarus
      - 0
-     - tt
+     - once, in Icarus
      - at most 0
      - 0
      - met
@@ -208,41 +208,41 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - flow.setup_slack_ns
      - routed logic, OpenROAD
      - 54.59
-     - tt
+     - slow and fast corners of the flow
      - at least 0 ns
-     - 54.59
+     - 54.6
      - met
    * - flow_hold_slack
      - flow.hold_slack_ns
      - routed logic, OpenROAD
      - 0.1449
-     - tt
+     - slow and fast corners of the flow
      - at least 0 ns
-     - 0.1449
+     - 0.145
      - met
    * - flow_violations
      - flow.route_violations
      - routed logic, OpenROAD
      - 0
-     - tt
+     - slow and fast corners of the flow
      - at most 0
      - 0
      - met
    * - extended_enob
      - model.extended_enob
      - model, block runs on the extracted DAC
-     - 11.71
+     - 11.4
      - ff_hot, worst of 3
      - at least 11.5 bit
-     - 0.2078
-     - met (stretch)
+     - -0.0965
+     - missed (stretch)
    * - comparator_noise
      - comparator_noise.input_noise_uv
      - schematic
-     - 127
+     - 92.48
      - ff_hot, worst of 3
      - at most 150 uV
-     - 23.03
+     - 57.5
      - met (stretch)
    * - plate_peak
      - plate_voltages.max_v
@@ -250,31 +250,31 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 1.866
      - ff_hot, worst of 3
      - at most 1.98 V
-     - 0.1141
+     - 0.114
      - met
    * - plate_low
      - plate_voltages.min_v
      - extracted DAC, other blocks schematic
-     - -0.1595
+     - -0.1583
      - ff_hot, worst of 3
      - at least -0.3 V
-     - 0.1405
+     - 0.142
      - met
    * - plate_above_supply
      - plate_voltages.above_supply_v
      - extracted DAC, other blocks schematic
-     - 0.07744
+     - 0.07745
      - ss_cold, worst of 3
      - at most 0.3 V
-     - 0.2226
+     - 0.223
      - met
    * - plate_above_low_supply
      - plate_voltages.above_supply_v
      - extracted DAC, other blocks schematic
-     - 0.01083
+     - 0.01287
      - ff_hot vdd=1.62
      - at most 0.3 V
-     - 0.2892
+     - 0.287
      - met
    * - input_range
      - dc_codes.full_scale_v
@@ -282,15 +282,15 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 1.217
      - tt, worst of 3
      - at least 1.2 V
-     - 0.01667
+     - 0.0167
      - met
    * - lsb_node_low
      - dc_codes.lsb_min_v
      - extracted DAC, other blocks schematic
-     - -0.06398
+     - -0.064
      - ss_cold, worst of 3
      - at least -0.1 V
-     - 0.03602
+     - 0.036
      - met
    * - lsb_node_high
      - dc_codes.lsb_max_v
@@ -298,7 +298,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 1.22
      - ss_cold, worst of 3
      - at most 1.3 V
-     - 0.08032
+     - 0.0803
      - met
    * - lsb_section_weight
      - dither_weights.lsb_section_ratio
@@ -306,7 +306,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 0.9942
      - ff_hot, worst of 3
      - 0.99 to 1.01
-     - 0.004226
+     - 0.00423
      - met
    * - dac_settling
      - dither_weights.settle_ns
@@ -314,23 +314,23 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 41.3
      - ss_cold, worst of 3
      - at most 300 ns
-     - 258.7
+     - 259
      - met
    * - comparator_decision
      - comparator_delay.decision_ns
      - schematic
-     - 17.14
+     - 46.42
      - ss_cold, worst of 3
      - at most 50 ns
-     - 32.86
+     - 3.58
      - met
    * - comparator_input_cap
      - comparator_delay.input_cap_ff
      - schematic
-     - 27.96
+     - 27.94
      - ff_hot, worst of 3
      - at most 30 fF
-     - 2.044
+     - 2.06
      - met
    * - sampler_resistance
      - sampler_switch.ron_max_ohm
@@ -338,7 +338,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 37.65
      - ff_hot, worst of 3
      - at most 300 ohm
-     - 262.3
+     - 262
      - met
    * - sampler_stress
      - sampler_switch.max_stress_v
@@ -346,7 +346,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 2.011
      - ff_hot, worst of 3
      - at most 1.98 V
-     - -0.03094
+     - -0.0309
      - missed
    * - sample_order
      - nonoverlap_timing.sample_gap_ns
@@ -354,7 +354,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 9.322
      - ff_hot, worst of 3
      - at least 2 ns
-     - 7.322
+     - 7.32
      - met
    * - enable_order
      - nonoverlap_timing.enable_gap_ns
@@ -375,10 +375,10 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - lsb_hold_drift
      - dither_weights.hold_drift_lsb
      - extracted DAC, other blocks schematic
-     - 0.01169
+     - 0.01165
      - ff_hot vdd=1.98, worst of 2
      - at most 0.0625 LSB
-     - 0.05081
+     - 0.0508
      - met
    * - track_leak
      - track_leak.error_mv
@@ -386,15 +386,55 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - 0.03785
      - ff_hot vdd=1.62
      - at most 0.3 mV
-     - 0.2621
+     - 0.262
      - met
    * - lsb_coupling
      - dac_coupling.lsb_to_top_ff
      - extracted DAC, other blocks schematic
      - 0.00118
-     - tt
+     - once, on the extraction
      - at most 0.03 fF
-     - 0.02882
+     - 0.0288
+     - met
+   * - quarter_typical
+     - dither_weights.quarter_ratio
+     - extracted DAC, other blocks schematic
+     - 0.9999
+     - tt
+     - 0.65 to 1.35
+     - 0.35
+     - met
+   * - threshold_spread
+     - model.threshold_spread_lsb
+     - model, block runs on the extracted DAC
+     - 0.07206
+     - ff_hot, worst of 3
+     - at most 0.0625 LSB
+     - -0.00956
+     - missed
+   * - residue_agreement
+     - model_agreement.residue_agreement_lsb
+     - extracted DAC, other blocks schematic
+     - 0.06421
+     - ff_hot, worst of 3
+     - at most 0.15 LSB
+     - 0.0858
+     - met
+   * - carry_fewest
+     - extended_carry.fewest_inputs
+     - extracted DAC, other blocks schematic
+     - 1
+     - tt
+     - at least 1 inputs
+     - 0
+     - met
+   * - carry_most
+     - extended_carry.most_inputs
+     - extracted DAC, other blocks schematic
+     - 3
+     - tt
+     - at most 3 inputs
+     - 0
      - met
 
 sampler_stress, a row of the project, is the one row missed.
@@ -406,7 +446,7 @@ Capacitor mismatch
 
 The mismatch of the model rows is the kit's own draw of cap_mim_m3_1 in the continuous models that the sign-off simulates, 0.47 % um (0.16 % for the 3 um unit).
 The older card under libs.ref gives 2.8 % um (0.93 % for the unit).
-As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 55.1 dB at ss_cold (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.7 dB with the sign-off's models.
+As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 55.1 dB at ss_cold_sample_8 (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.7 dB with the sign-off's models.
 
 Linearity and spectra
 ---------------------
@@ -432,16 +472,16 @@ The logic supply vddd is not included.
      - Power (uW)
      - From
    * - DAC reference charge
-     - 0.86
+     - 0.90
      - power, vref
    * - comparator and SR latch
-     - 1.09
-     - comparator_delay, energy_pj = 1.09 times 10 decisions
+     - 1.98
+     - comparator_delay, energy_pj = 1.98 times 10 decisions
    * - phase generator, samplers, DAC drivers and leakage
-     - 0.43
+     - 0.50
      - power, vdda, less the comparator
    * - total analog
-     - 2.38
+     - 3.37
      - power, analog_power_uw
 
 Area
@@ -463,13 +503,13 @@ Area
      - 142
      - estimated from the schematic
    * - comparator
-     - 823
+     - 1,284
      - estimated from the schematic
    * - sar_logic
      - 6,780
      - die of the routed flow
    * - total
-     - 29,704
+     - 30,164
      -
 
 The blocks that are not drawn are estimated from their schematics, each MOS device as (w + 1 um) x (l + 1 um) and each capacitor as (w + 1.5 um) x (l + 1.5 um), times three for wiring and spacing.

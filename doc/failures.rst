@@ -70,6 +70,13 @@ Decisions decided by the solver in the position runs
    A largest step of 2 ns instead of 20 ns did not help, and reltol 5e-6 with vntol 1e-8 and abstol 1e-14 gave a monotonic decision with its flip at -256 LSB.
    Fix: the position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14 (benches/positions.spice), at about 1.6 times the CPU of reltol 5e-5.
 
+Solver tolerance of the position runs and of extended_carry
+   Run once outside CI at tt, on the mended comparator, side by side with the settings of the sign-off.
+   The position runs at reltol 5e-7, vntol 1e-9 and abstol 1e-15, ten times tighter than benches/positions.spice, found every flip in the same 1/128 LSB bracket, and no position's threshold moved by more than 2e-5 LSB (threshold_spread 0.05290 LSB against 0.05287 LSB), at 1,703 s of CPU for the model bench against 997 s.
+   extended_carry with the converter fixture at reltol 5e-6, vntol 1e-8 and abstol 1e-14, ten times tighter than benches/adc_circuit.spice, read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099, two inputs in every code, at 3,678 s of CPU against 1,875 s.
+   At the sign-off's reltol 5e-5 five of the sixteen inputs read one LSB13 away from that (1 to 3 inputs a code), so at 1/16 LSB steps the bench still carries an error of the solver of about 1/8 LSB.
+   The sign-off keeps reltol 5e-5, because a tighter converter fixture would add about 1,800 s of CPU to extended_carry alone, and this record stays open.
+
 Comparator
 ----------
 

@@ -18,7 +18,7 @@ CONFIGS = (ROOT / "signoff" / "lepdithersar.limits.toml", ROOT / "signoff" / "le
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 
 EXTRACTED = ("dc_codes", "extended_step", "supply_ripple", "plate_voltages", "power", "dither_weights",
-             "track_leak", "dac_coupling", "model_agreement")
+             "track_leak", "dac_coupling", "model_agreement", "extended_carry")
 SOURCES = {
     "model": "model, block runs on the extracted DAC",
     "logic": "RTL and netlist in Icarus",

@@ -59,21 +59,23 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
 It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
-The figures below come from the same run, `.ci/run` in a clean clone on 8 cores (commit 5029e1d, 2026-12-24, 29.2 minutes).
+The figures below come from the same run, `.ci/run` in a clean clone on 8 cores (commit ec1ce4d, 2026-12-25, 42.6 minutes).
 
 The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
-Every row is met at every corner but sampler_stress, which reads 2.011 V at ff_hot against 1.98 V and stays in signoff/pending with its three attempts (doc/failures.rst).
+Every row is met at every corner but two, which stay in signoff/pending with their three attempts (doc/failures.rst): sampler_stress reads 2.011 V at ff_hot against 1.98 V, and threshold_spread 0.072 LSB at ff_hot against 0.0625 LSB.
 
-- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by 0 LSB at every corner.
-- The dither weights read 0.9985 to 1.0028 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
-- Analog power at tt is 2.38 uW against 8 uW.
-- Model, 10 mismatch samples at ss_cold: native SNDR 60.59 to 60.79 dB against 57 dB; extended ENOB 11.71 to 12.21 bits over the three corners (stretch, 11.5 bits).
-- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner.
+- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by 0, 0 and 0.125 LSB at tt, ss_cold and ff_hot.
+- Extended mode at the mid-scale carry (extended_carry, tt): sixteen inputs 1/16 LSB apart read 4092 4093 4093 4093 4094 4095 4095 4095 4096 4096 4096 4097 4097 4098 4098 4099, one to three inputs in every code.
+- The comparator's threshold spreads over the nine decision positions by 0.053, 0.038 and 0.072 LSB at tt, ss_cold and ff_hot, and it decides a 20 uV input within 25.9 ns to 46.4 ns.
+- The dither weights read 0.998 to 1.003 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
+- Analog power at tt is 3.37 uW against 8 uW.
+- Model, 10 mismatch samples at ss_cold: native SNDR 60.59 to 60.76 dB against 57 dB; extended ENOB 11.40 to 12.11 bits over the three corners (stretch, 11.5 bits, missed at ff_hot).
+- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner, and the residue after the last decision within 0.048 to 0.064 LSB.
 - Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has 54.6 ns of setup slack and 0.145 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
 
-The raw offset is a fraction of an LSB: the quiet supply_ripple runs put the 511 to 512 transition between -0.06 and +0.18 LSB, and the model, which leaves out the comparator's kickback, at +0.005 LSB.
+The raw offset is a fraction of an LSB: the model puts the 511 to 512 transition at +0.024 LSB at tt, +0.005 LSB from the comparator alone and the rest from the first decision's position.
 The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
-The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail dither_quarter, a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
+The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical (the quarter ratio at tt), a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
 
 ## Model
 
@@ -121,6 +123,7 @@ model_agreement (`python3 -m lepdithersar.agreement`) runs the converter at the 
 It also prints residue_agreement_lsb: the top-plate difference after the last decision, referred to the input with the DAC run's base and gain, against the model's held input less its DAC level at the decided code.
 That figure checks the held input and the bit weights; a threshold shows only when a code flips, so the positions are checked instead by tests/test_agreement.py, in which the model with the positions measured before the comparator mend reads the recorded codes at the mid-scale carry.
 `make records` runs the model at each corner and writes doc/records.rst with the full DNL and INL of 1023 transitions, the extended transfer of 8184 transitions, both spectra and their plots.
+doc/records.rst and its plots were written before the position runs and the comparator's longer integration, and have not been run again.
 
 ## Logic and flow
 
@@ -177,15 +180,39 @@ The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator in
 
 Two studies run outside CI and are recorded with their commands.
 doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (4.52 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`).
+Both were run on the comparator before its longer integration and on the DAC before its met2 sheet, and have not been run again.
 
 ## Simulation time
 
+Every ngspice run prints its own CPU time (benches/cputime.sh at the end of each .control block), and every command bench the CPU time of itself and its runs, because the sign-off records only wall time.
+`python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault.
+In the clean-clone `.ci/run` of commit ec1ce4d on 8 cores (2026-12-25), the whole run took 42.6 minutes and 18,138 s of CPU (user and system time of .ci/run), and the simulations of signoff/lepdithersar.toml were spent so:
+
+| Bench | Where | Runs | CPU (s) | Share |
+|---|---|---|---|---|
+| model (block runs, position runs at each corner, model) | 3 corners, 10 samples | 13 | 4,450 | 25.4 % |
+| supply_ripple | 3 corners | 3 | 4,355 | 24.8 % |
+| extended_carry | tt | 1 | 1,871 | 10.7 % |
+| extended_step | 3 corners | 3 | 1,699 | 9.7 % |
+| model_agreement | 3 corners | 3 | 1,579 | 9.0 % |
+| dc_codes | 3 corners | 3 | 1,387 | 7.9 % |
+| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 712 | 4.1 % |
+| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 698 | 4.0 % |
+| power | tt | 1 | 210 | 1.2 % |
+| flow, track_leak, comparator_delay, sampler_switch, nonoverlap_timing, logic, comparator_noise, dac_coupling | | 14 | 288 | 1.6 % |
+| faults: bridge_of_two_units (model, 10 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 12 | 289 | 1.6 % |
+
+This is over the 30 minutes and 12,400 s that CI aims at, and a machine with 2 cores would need about 150 minutes, past CI's 120; it stays in signoff/pending.
+The position runs add about 1,000 s a corner and extended_carry about 1,900 s to the 12,376 s of the run before them.
+The CPU time of a run grows with the load of the machine: dc_codes at tt took 478 s inside the sign-off run and 202 s with one other run on the machine.
+
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
-Runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC, with five runs on the machine at once, took 23.5 s a frame at those settings and 49.1 s with the sparse solver at reltol 1e-5.
-The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt: the model's DAC run took 24 s (two runs on the machine) against 66 s (three runs), and dither_weights 27 s against 51 s, side by side.
-nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of the step of 0.05 ns that it used before, in 16 s alone against 68 s beside one other run.
-The whole of `.ci/run` took 29.2 minutes (1751 s) on 8 cores in a clean clone of the final design, with twelve sign-off jobs.
-The same run with eight jobs, before those changes, took 39.7 minutes, the last 13 of them in the planted faults' reruns, where the 24 dither_weights samples of the dither_quarter fault went two at a time.
+reltol 1e-4 is not usable: side by side at tt, extended_carry read its codes out of order there (doc/failures.rst).
+A frame of the converter cost 23.5 s at those settings and 49.1 s with the sparse solver at reltol 1e-5, in runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC with five runs on the machine.
+The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5; reltol 5e-7 moved no threshold by more than 2e-5 LSB at 1.7 times the CPU.
+The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt.
+nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of a step of 0.05 ns.
+The planted wiring fault of the dither caps is aimed at quarter_typical, one run at tt, where its first version reran all 24 dither_weights samples.
 
 ## Use
 
