@@ -1,9 +1,5 @@
 """Position runs: the input at which each decision position flips, by bisection."""
 
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 from . import model, spice
 from .positions import MID_CODE, POSITIONS, TOP_CODE, sar_codes
 from .runlog import RunLogError, read_values
@@ -30,13 +26,12 @@ def edge_time(edge):
 
 def waveform(levels):
     """PWL of a logic output that takes levels[n] (0 or 1) from clock edge n on."""
-    points = [f"0 {levels[0]}*vdd"]
+    points = [f"0 {{{levels[0]}*vdd}}"]
     for edge in range(1, len(levels)):
         if levels[edge] != levels[edge - 1]:
             start = edge_time(edge)
             points.append(f"{{{start}}} {{{levels[edge - 1]}*vdd}}")
             points.append(f"{{{start}+{EDGE_S * 1e9:g}n}} {{{levels[edge]}*vdd}}")
-    points[0] = f"0 {{{levels[0]}*vdd}}"
     return " ".join(points)
 
 
@@ -136,26 +131,6 @@ def deck(position, x_lsb, header, netlist, pdk_root, root):
     return "\n".join(lines)
 
 
-# runs
-
-def run_decks(folder, texts, jobs):
-    """Runs the decks, at most jobs at a time, one ngspice each; returns their logs."""
-    def one(name):
-        place = Path(folder) / name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(texts[name])
-        with open(place / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        if status != 0:
-            raise RunLogError(f"ngspice failed in {name}")
-        return (place / "run.log").read_text()
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = dict(zip(texts, pool.map(one, texts)))
-    return logs
-
-
 def decision(log):
     """Whether comp was high, so that the input lay below the threshold, and the top-plate
     difference just before the decision's clock edge."""
@@ -239,7 +214,7 @@ def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITION
                 (x,) = search.pending
                 texts[f"{search.position.name}_{round_index}"] = deck(
                     search.position, x, header, netlist, pdk_root, root)
-        logs = run_decks(folder, texts, jobs)
+        logs = spice.run(folder, texts, jobs)
         for search in searches:
             name = f"{search.position.name}_{round_index}"
             if name in logs:

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .runlog import RunLogError
@@ -58,21 +59,20 @@ def converter_deck(title, header, netlist, pdk_root, root, lines):
     ])
 
 
-def run(folder, texts):
-    """Runs the decks at once, one ngspice each, and returns their logs."""
-    runs = {}
-    for name, text in texts.items():
+def run(folder, texts, jobs=None):
+    """Runs the decks, one ngspice each, all at once or at most jobs at a time, and returns
+    their logs."""
+    def one(name):
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(text)
-        log = open(place / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in runs.items():
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
+        (place / "run.sp").write_text(texts[name])
+        with open(place / "run.log", "w") as log:
+            return subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs or len(texts))) as pool:
+        statuses = dict(zip(texts, pool.map(one, texts)))
+    failed = [name for name, status in statuses.items() if status != 0]
     if failed:
         raise RunLogError(f"ngspice failed in {', '.join(failed)}")
     return {name: (Path(folder) / name / "run.log").read_text() for name in texts}

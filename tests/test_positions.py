@@ -319,7 +319,7 @@ def test_measure_all_positions(monkeypatch, tmp_path):
             logs[key] = run_log(float(x < true_flips[name]), difference(name, x))
         return logs
 
-    monkeypatch.setattr(position_runs, "run_decks", run_decks)
+    monkeypatch.setattr(position_runs.spice, "run", run_decks)
     flips, thresholds, runs = position_runs.measure(tmp_path, "header.spice", "netlist.spice",
                                                     "/kit", ROOT, centres, jobs=2)
     assert set(flips) == set(thresholds) == set(centres)
