@@ -1,4 +1,5 @@
 SIGNOFF_CONFIG := signoff/lepdithersar.toml
+JOBS := $(shell nproc)
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -33,18 +34,18 @@ test: python
 
 # one dc-code run and one extended-mode run, results in build/typical/spec
 typical: all
-	signoff sim $(SIGNOFF_CONFIG) dc_codes extended_step --corner $(CORNER) -j 2 --out build/typical
+	signoff sim $(SIGNOFF_CONFIG) dc_codes extended_step --corner $(CORNER) -j $(JOBS) --out build/typical
 
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 # comparator offset and supply ripple over fixed-seed mismatch, results in build/mismatch/spec
 mismatch: all
-	signoff sim studies/mismatch.toml comparator_delay supply_ripple --corner tt -j 2 --out build/mismatch
+	signoff sim studies/mismatch.toml comparator_delay supply_ripple --corner tt -j $(JOBS) --out build/mismatch
 
 # block benches once at the crossings outside the sign-off corners, results in build/crossings/spec
 crossings: layout
-	signoff run crossings/crossings.toml -j 3 --out build/crossings
+	signoff run crossings/crossings.toml -j $(JOBS) --out build/crossings
 
 # stock openroad flow of the logic, results in build/flow
 flow:

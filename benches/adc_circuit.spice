@@ -3,6 +3,9 @@
 * klu at reltol 5e-5 keeps every code of the sparse solver at 1e-5, and 1e-4 does not. a
 * decision 0.2 LSB from its threshold flips there, because the clock edge first kicks the top
 * plates about 1 mV the other way for 2 ns.
+* ngspice holds trtol at 1 for the d_cosim logic. xtrtol=7 saves 40 % of the cpu but scatters
+* the codes by up to 13 LSB13, and with chgtol tight enough to hold them it costs 1.6 times as
+* much, so against a reference at ten times tighter tolerance these settings stay the cheapest.
 .options klu reltol=5e-5 vntol=1e-7 abstol=1e-13
 
 .include clock.spice

@@ -1,6 +1,8 @@
 * dc-code run, included after the converter circuit by dc_codes.sp and by lepdithersar.agreement
 * frame 0 settles the converter, frames 1 to 8 convert the inputs
 * each new input is applied in the previous frame, after its sample
+* frame k samples at clock 14k + 4 and registers its code at clock 14k + 14, so the run stops
+* just after frame 8's code, with no conversion beyond it
 * the inputs sit at the centres of codes 12 + 143 k, (code - 511.5) vref/504, away from every edge
 vdiff vd_src 0 pwl(0 -1.189286 {20*tclk} -1.189286 {20*tclk+20n} -0.848810
 + {34*tclk} -0.848810 {34*tclk+20n} -0.508333 {48*tclk} -0.508333 {48*tclk+20n} -0.167857
@@ -12,12 +14,13 @@ vripple ripple 0 0
 .control
 set num_threads=1
 save v(code) v(vd_src) v(xadc.xcore.xdac.lsb_p) v(xadc.xcore.xdac.lsb_n) v(xadc.top_p) v(xadc.top_n)
-tran 2n 95.7u 0 20n
+let t_stop = 127.2*tclk
+tran 2n $&t_stop 0 20n
 let top_difference = v(xadc.top_p) - v(xadc.top_n)
 let k = 1
 while k <= 8
   let t_sample = (14*k + 4)*tclk
-  let t_read = (14*k + 21)*tclk
+  let t_read = (14*k + 15)*tclk
   let input = -9
   let code_read = -1
   meas tran input find v(vd_src) at=$&t_sample
@@ -34,10 +37,10 @@ while k <= 8
   echo "residue_$&k = $&residue"
   let k = k + 1
 end
-meas tran lsb_p_min min v(xadc.xcore.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_p_max max v(xadc.xcore.xdac.lsb_p) from=10u to=95.7u
-meas tran lsb_n_min min v(xadc.xcore.xdac.lsb_n) from=10u to=95.7u
-meas tran lsb_n_max max v(xadc.xcore.xdac.lsb_n) from=10u to=95.7u
+meas tran lsb_p_min min v(xadc.xcore.xdac.lsb_p) from=10u to=$&t_stop
+meas tran lsb_p_max max v(xadc.xcore.xdac.lsb_p) from=10u to=$&t_stop
+meas tran lsb_n_min min v(xadc.xcore.xdac.lsb_n) from=10u to=$&t_stop
+meas tran lsb_n_max max v(xadc.xcore.xdac.lsb_n) from=10u to=$&t_stop
 compose lsb_low values $&lsb_p_min $&lsb_n_min
 compose lsb_high values $&lsb_p_max $&lsb_n_max
 let lsb_min_v = vecmin(lsb_low)

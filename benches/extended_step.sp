@@ -13,18 +13,20 @@ vripple ripple 0 0
 .control
 set num_threads=1
 save v(code) v(vd_src)
-tran 2n 115.8u 0 20n
+* codes are registered at clocks 28, 42, 98 and 154 and read one clock later
+let t_stop = 155.2*tclk
+tran 2n $&t_stop 0 20n
 let native_1 = -1
 let native_2 = -1
 let extended_1 = -1
 let extended_2 = -1
-let t_read = tclk*35
+let t_read = tclk*29
 meas tran native_1 find v(code) at=$&t_read
-let t_read = tclk*49
+let t_read = tclk*43
 meas tran native_2 find v(code) at=$&t_read
-let t_read = tclk*105
+let t_read = tclk*99
 meas tran extended_1 find v(code) at=$&t_read
-let t_read = tclk*161
+let t_read = tclk*155
 meas tran extended_2 find v(code) at=$&t_read
 echo "native_1 = $&native_1"
 echo "native_2 = $&native_2"

@@ -16,17 +16,19 @@ vripple ripple 0 pulse({-ripple_pp/2} {ripple_pp/2} {ripple_start*tclk} 1n 1n {3
 
 .control
 save v(code) v(ripple)
-tran 2n 95.7u 0 20n
+* the run stops just after frame 8's code, registered at clock 126
+let t_stop = 127.2*tclk
+tran 2n $&t_stop 0 20n
 let frame = 1
 while frame <= 8
-  let t_read = (14*frame + 21)*tclk
+  let t_read = (14*frame + 15)*tclk
   let code_read = -1
   meas tran code_read find v(code) at=$&t_read
   echo "code_$&frame = $&code_read"
   let frame = frame + 1
 end
 let ripple_read = -1
-meas tran ripple_read pp v(ripple) from=10u to=95u
+meas tran ripple_read pp v(ripple) from=10u to=$&t_stop
 let ripple_pp_mv = ripple_read*1000
 echo "ripple_pp_mv = $&ripple_pp_mv"
 echo `sh "$ROOT/benches/cputime.sh"`

@@ -5,6 +5,7 @@ The plan was reviewed before design work by readers who had only the requirement
 A second reading of the plan against the specification added finding 9, which changed the sampling scheme.
 A reading of the first landing, checked with runs of its netlist, added findings 10 to 14.
 A reading of the released design added findings 15 to 21, and a reading of the plan for one threshold at every decision added findings 22 to 27 (findings 17, 19 and 21 concern a background calibration that is not built).
+A reading of the plan for the kick's cure added findings 28 to 32, of which finding 32, the CPU time of the sign-off, is built here and findings 28 to 31 wait for the cure.
 The table keeps the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -142,6 +143,13 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious if built that way
      - Not built.
      - analog_power at tt and comparator_decision at every corner with the mended comparator.
+   * - 32
+     - The CPU steps of the plan do not reach 7,200 s, and a command bench that starts all its decks at once puts more ngspice processes than cores on the machine (two sign-off jobs on 2 cores could run seven), so every run takes more CPU and benches run past their time-outs.
+     - serious
+     - .ci/run takes as many sign-off jobs as nproc gives, every command bench runs its decks one after another, and the flow takes one core, so no more simulations than cores run at once.
+       The converter fixture keeps KLU at reltol 5e-5, chosen against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot, since xtrtol=7 scattered the codes and the settings that held them cost more.
+       dc_codes, supply_ripple and extended_step stop one clock after their last code, and the planted bridge fault reruns two mismatch samples instead of ten.
+     - The settings record and the 2-core entry in doc/failures.rst, the README's CPU table with the position runs on a line of their own, and the clean-clone run of .ci/run on two cores.
    * - a
      - benches/nonoverlap_timing.sp included the standard cells through a fixed install path.
      - minor

@@ -77,6 +77,62 @@ Solver tolerance of the position runs and of extended_carry
    At the sign-off's reltol 5e-5 five of the sixteen inputs read one LSB13 away from that (1 to 3 inputs a code), so at 1/16 LSB steps the bench still carries an error of the solver of about 1/8 LSB.
    The sign-off keeps reltol 5e-5, because a tighter converter fixture would add about 1,800 s of CPU to extended_carry alone, and this record stays open.
 
+Settings of the converter fixture against a reference
+   extended_carry was run at tt and ff_hot with the options line of benches/adc_circuit.spice replaced, each setting in a copy of the tree of its own, by `python3 studies/fixture_settings.py OUT SETTINGS tt,ff_hot extended_carry`, with eight simulations at once on the 8-core machine, one ngspice each.
+   The reference is KLU at reltol 5e-6, vntol 1e-8 and abstol 1e-14, ten times tighter than the fixture.
+   Its fourth runs passed the bench's 60-minute limit, the four runs now going one after another, and were rerun from their own decks.
+   The table gives the inputs (of sixteen) whose code differs from the reference, and the CPU of the four runs together.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - tt, inputs off
+        - tt, CPU (s)
+        - ff_hot, inputs off
+        - ff_hot, CPU (s)
+      * - reference
+        - 0
+        - 4,536
+        - 0
+        - 4,253
+      * - fixture (KLU, reltol 5e-5)
+        - 5
+        - 1,880
+        - 0
+        - 1,886
+      * - fixture and xtrtol=7
+        - 13
+        - 1,126
+        - 14
+        - 1,073
+      * - fixture, xtrtol=7 and chgtol=1e-16
+        - 0
+        - 3,045
+        - 0
+        - 3,150
+      * - fixture, xtrtol=7 and chgtol=1e-15
+        - 0 of 4
+        - 508 in run 1
+        - 2 of 4
+        - 448 in run 1
+      * - fixture, xtrtol=7 and chgtol=3e-16
+        - stopped
+        - over 620 in run 1
+        - 0 of 4
+        - 563 in run 1
+      * - fixture and chgtol=1e-16
+        - stopped
+        - over 1,100 in run 1
+        - not run
+        - not run
+
+   The first runs of the fixture took 428 s at tt and 426 s at ff_hot, against which the settings stopped after one run cost more, so none of them could be kept.
+   xtrtol=7 alone took 40 % less CPU and scattered the codes by up to 13 LSB13 (fewest_inputs 0 at both corners), because trtol scales every truncation-error tolerance, that of the charge on the floating top plates too.
+   chgtol 1e-16 beside it brought back every code of the reference at 1.6 times the CPU of the fixture, and at chgtol 1e-15 it cost more than the fixture and read two inputs at ff_hot off the reference in its first run.
+   Kept: the fixture as it was, the cheapest setting with no more inputs off the reference at either corner, so dc_codes, extended_step and supply_ripple were not rerun for the choice.
+   At ff_hot code 4095 holds four inputs in the reference as well, so that width is the circuit's, the threshold_spread that stays open there.
+
 Comparator
 ----------
 

@@ -113,7 +113,8 @@ def run_flow(work):
         "make", "-C", flow_home,
         f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
         f"WORK_HOME={work}",
-        "NUM_CORES=2",
+        # one core, since the flow holds one of the sign-off's jobs
+        "NUM_CORES=1",
         str(target),
     ]
     log = work / "flow.log"

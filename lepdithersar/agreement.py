@@ -1,4 +1,4 @@
-"""Model against transistors at the dc_codes inputs, side by side: codes and residues."""
+"""Model against transistors at the dc_codes inputs: codes and residues."""
 
 import sys
 from pathlib import Path

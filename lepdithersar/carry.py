@@ -1,4 +1,4 @@
-"""Extended-mode carry bench: sixteen inputs across the mid-scale carry, in four runs side by side."""
+"""Extended-mode carry bench: sixteen inputs across the mid-scale carry, in four runs."""
 
 import sys
 from pathlib import Path

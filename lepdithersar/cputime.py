@@ -25,6 +25,12 @@ class Bench:
     name: str
     places: list = field(default_factory=list)
     seconds: float = 0.0
+    # ngspice runs inside another bench's places, kept on a line of their own
+    inner: bool = False
+    inner_runs: int = 0
+
+    def run_count(self):
+        return self.inner_runs if self.inner else len(self.places)
 
     def where(self):
         samples = sum(1 for place in self.places if SAMPLE.search(place))
@@ -63,18 +69,39 @@ def run_seconds(place):
     return total
 
 
+def position_seconds(place):
+    """The ngspice runs in a command's positions folder, which get a line of their own."""
+    logs = sorted((place / "positions").glob("*/run.log"))
+    if not logs:
+        raise CpuTimeError(f"{place / 'positions'}: no position run")
+    return sum(seconds_in(log, DECK) for log in logs), len(logs)
+
+
 def benches(spec):
     if not spec.is_dir():
         raise CpuTimeError(f"{spec}: no such folder")
     found = []
     for folder in sorted(path for path in spec.iterdir() if path.is_dir()):
         bench = Bench(folder.name)
+        positions = Bench(f"{folder.name} position runs", inner=True)
         for place in sorted(path for path in folder.iterdir() if path.is_dir()):
+            seconds = run_seconds(place)
             bench.places.append(place.name)
-            bench.seconds += run_seconds(place)
+            if (place / "positions").is_dir():
+                apart, count = position_seconds(place)
+                if apart > seconds:
+                    raise CpuTimeError(f"{place}: position runs took {apart:g} s, "
+                                       f"more than the command's {seconds:g} s")
+                positions.places.append(place.name)
+                positions.seconds += apart
+                positions.inner_runs += count
+                seconds -= apart
+            bench.seconds += seconds
         if not bench.places:
             raise CpuTimeError(f"{folder}: no run")
         found.append(bench)
+        if positions.places:
+            found.append(positions)
     if not found:
         raise CpuTimeError(f"{spec}: no bench")
     return found
@@ -87,6 +114,10 @@ def faults(run):
         return {}
     return {fault.name: benches(fault / "run" / "spec")
             for fault in sorted(path for path in folder.iterdir() if path.is_dir())}
+
+
+def runs(found):
+    return sum(len(bench.places) for bench in found if not bench.inner)
 
 
 def share(seconds, total):
@@ -105,18 +136,18 @@ def table(run):
 
     lines = ["| Bench | Where | Runs | CPU (s) | Share |", "|---|---|---|---|---|"]
     for bench in spec:
-        lines.append(f"| {bench.name} | {bench.where()} | {len(bench.places)} | {bench.seconds:.1f} "
+        lines.append(f"| {bench.name} | {bench.where()} | {bench.run_count()} | {bench.seconds:.1f} "
                      f"| {share(bench.seconds, total)} |")
-    lines.append(f"| benches | | {sum(len(bench.places) for bench in spec)} | {spec_total:.1f} "
+    lines.append(f"| benches | | {runs(spec)} | {spec_total:.1f} "
                  f"| {share(spec_total, total)} |")
 
     if reruns:
         lines += ["", "| Fault | Bench | Where | Runs | CPU (s) | Share |", "|---|---|---|---|---|---|"]
         for fault, found in reruns.items():
             for bench in found:
-                lines.append(f"| {fault} | {bench.name} | {bench.where()} | {len(bench.places)} "
+                lines.append(f"| {fault} | {bench.name} | {bench.where()} | {bench.run_count()} "
                              f"| {bench.seconds:.1f} | {share(bench.seconds, total)} |")
-        lines.append(f"| faults | | | {sum(len(bench.places) for found in reruns.values() for bench in found)} "
+        lines.append(f"| faults | | | {sum(runs(found) for found in reruns.values())} "
                      f"| {fault_total:.1f} | {share(fault_total, total)} |")
 
     lines += ["", f"Total {total:.1f} s of CPU in simulations."]

@@ -14,7 +14,6 @@ OLDER_CARD_DRAWS = 10
 
 # the limit of threshold_spread, which holds the nominal positions at every corner
 SPREAD_LIMIT_LSB = 1 / 16
-POSITION_JOBS = 3
 
 
 def limit_offsets():
@@ -89,7 +88,7 @@ def main():
         if seed == 0:
             flips, thresholds_v, runs = position_runs.measure(
                 Path(folder) / "positions", header, netlist, pdk_root, root,
-                model.predicted_flips(converter), jobs=POSITION_JOBS)
+                model.predicted_flips(converter))
             converter = model.with_positions(converter, flips)
             extra = position_figures(converter, thresholds_v, blocks.volts_per_lsb(logs))
             extra["position_runs"] = runs

@@ -200,8 +200,8 @@ class Search:
         return (self.difference[low] + self.difference[high]) / 2
 
 
-def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITIONS, jobs=4):
-    """Flip input of each position in LSB, the searches of all positions side by side.
+def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITIONS):
+    """Flip input of each position in LSB, one round of every open search at a time.
 
     centres: position name to the predicted flip, where each search starts.
     """
@@ -214,7 +214,7 @@ def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITION
                 (x,) = search.pending
                 texts[f"{search.position.name}_{round_index}"] = deck(
                     search.position, x, header, netlist, pdk_root, root)
-        logs = spice.run(folder, texts, jobs)
+        logs = spice.run(folder, texts)
         for search in searches:
             name = f"{search.position.name}_{round_index}"
             if name in logs:

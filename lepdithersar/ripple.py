@@ -1,4 +1,4 @@
-"""Supply-ripple bench: the quiet supply and two ripple phases, run side by side."""
+"""Supply-ripple bench: the quiet supply and two ripple phases, one run each."""
 
 import sys
 from pathlib import Path

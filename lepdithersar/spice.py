@@ -1,8 +1,7 @@
-"""Decks of the command benches, run side by side in the sign-off's folder."""
+"""Decks of the command benches, run in the sign-off's folder."""
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .runlog import RunLogError
@@ -59,20 +58,21 @@ def converter_deck(title, header, netlist, pdk_root, root, lines):
     ])
 
 
-def run(folder, texts, jobs=None):
-    """Runs the decks, one ngspice each, all at once or at most jobs at a time, and returns
-    their logs."""
-    def one(name):
+def run(folder, texts):
+    """Runs the decks one after another, one ngspice each, and returns their logs.
+
+    A command bench holds one of the sign-off's jobs, and the sign-off takes as many jobs as the
+    machine has cores, so one ngspice at a time keeps every process of the run within that.
+    """
+    logs = {}
+    for name, text in texts.items():
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(texts[name])
+        (place / "run.sp").write_text(text)
         with open(place / "run.log", "w") as log:
-            return subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs or len(texts))) as pool:
-        statuses = dict(zip(texts, pool.map(one, texts)))
-    failed = [name for name, status in statuses.items() if status != 0]
-    if failed:
-        raise RunLogError(f"ngspice failed in {', '.join(failed)}")
-    return {name: (Path(folder) / name / "run.log").read_text() for name in texts}
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise RunLogError(f"ngspice failed in {name}")
+        logs[name] = (place / "run.log").read_text()
+    return logs

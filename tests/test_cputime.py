@@ -50,6 +50,34 @@ def test_command_counts_once_with_its_own_runs(tmp_path):
     assert rows(cputime.table(tmp_path))[1][3] == "210.0"
 
 
+def write_model(folder, command, positions):
+    place = folder / "spec" / "model" / "tt"
+    (place / "dac").mkdir(parents=True)
+    (place / "dac" / "run.log").write_text("ngspice cpu time 20 s\n")
+    for index, seconds in enumerate(positions):
+        (place / "positions" / f"last_kept_{index}").mkdir(parents=True)
+        (place / "positions" / f"last_kept_{index}" / "run.log").write_text(
+            f"decision = 1\nngspice cpu time {seconds} s\n")
+    (place / "command.log").write_text(f"native_sndr_db = 60\ncommand cpu time {command} s\n")
+    return place
+
+
+def test_position_runs_on_a_line_of_their_own(tmp_path):
+    write_model(tmp_path, 400, [50, 250])
+    table = rows(cputime.table(tmp_path))
+    assert table[1] == ["model position runs", "1 corner", "2", "300.0", "75.0 %"]
+    assert table[2] == ["model", "1 corner", "1", "100.0", "25.0 %"]
+    assert table[3] == ["benches", "", "1", "400.0", "100.0 %"]
+
+
+@pytest.mark.parametrize("command, positions", [(400, []), (200, [50, 250]), (400, ["nan", 20])])
+def test_position_runs_missing_or_over_the_command_fail(tmp_path, command, positions):
+    place = write_model(tmp_path, command, positions)
+    (place / "positions").mkdir(exist_ok=True)
+    with pytest.raises(cputime.CpuTimeError):
+        cputime.table(tmp_path)
+
+
 def broken(tmp_path, path, text):
     shutil.copytree(CASE, tmp_path / "run")
     target = tmp_path / "run" / path

@@ -307,8 +307,8 @@ def test_measure_all_positions(monkeypatch, tmp_path):
     def difference(name, x):
         return bases[name] + 2e-3 * (x - true_flips[name])
 
-    def run_decks(folder, texts, jobs):
-        assert folder == tmp_path and jobs == 2
+    def run_decks(folder, texts):
+        assert folder == tmp_path
         rounds.append(len(texts))
         logs = {}
         for key, text in texts.items():
@@ -321,7 +321,7 @@ def test_measure_all_positions(monkeypatch, tmp_path):
 
     monkeypatch.setattr(position_runs.spice, "run", run_decks)
     flips, thresholds, runs = position_runs.measure(tmp_path, "header.spice", "netlist.spice",
-                                                    "/kit", ROOT, centres, jobs=2)
+                                                    "/kit", ROOT, centres)
     assert set(flips) == set(thresholds) == set(centres)
     for name in centres:
         assert abs(flips[name] - true_flips[name]) <= RESOLUTION_LSB / 2, name

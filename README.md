@@ -160,8 +160,8 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 |---|---|---|---|---|
 | dc_codes | converter, native | eight DC inputs at code centres, endpoint fit, lsb node range | all | 9.5 frames |
 | extended_step | converter, both modes | 13-bit step for inputs 3/8 LSB apart, agreement of the modes | all | 11.6 frames |
-| extended_carry | converter, extended, command bench | fewest and most of sixteen inputs 1/16 LSB apart held by any code across the mid-scale carry | tt | four runs of 17 frames side by side |
-| supply_ripple | converter, native, command bench | mean shift of eight mid-scale codes under 50 mV of ripple, two phases | all | three runs of 9.5 frames side by side |
+| extended_carry | converter, extended, command bench | fewest and most of sixteen inputs 1/16 LSB apart held by any code across the mid-scale carry | tt | four runs of 17 frames, one after another |
+| supply_ripple | converter, native, command bench | mean shift of eight mid-scale codes under 50 mV of ripple, two phases | all | three runs of 9.5 frames, one after another |
 | plate_voltages | converter, native | peak and lowest plate voltages with full-scale steps in alternate frames | all, and ff_hot at 1.62 V | 4 frames |
 | power | converter, native | analog power from vdda and vref over three frames | tt | 4 frames |
 | dither_weights | dac with its next stages | dither ratios, lsb_section_ratio, b9 settling, hold drift | all, 8 samples, and ff_hot at 1.62 V | 46 us |
@@ -171,7 +171,7 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 | comparator_noise | comparator | input noise, an estimate from .noise | all | short |
 | sampler_switch | sampler, phases | on-resistance, terminal stress, bootstrap start | all | 45 us |
 | nonoverlap_timing | phase generator | phase gaps | all | short |
-| model | command bench: dac and comparator block runs, the position runs, then the model | native SNDR, extended ENOB, DNL, INL, offset, the older card's margin, threshold_spread | all, and 10 samples at ss_cold | two block runs side by side, then about 55 position runs of 5 to 20 clocks, three at a time |
+| model | command bench: dac and comparator block runs, the position runs, then the model | native SNDR, extended ENOB, DNL, INL, offset, the older card's margin, threshold_spread | all, and 10 samples at ss_cold | two block runs, then about 55 position runs of 5 to 20 clocks, one after another |
 | model_agreement | command bench: converter, native, beside the model's block runs | native codes of model and transistors at the dc_codes inputs, residue after the last decision | all | 9.5 frames |
 | logic | command bench: Icarus, RTL and netlist | failures of the self-checking bench, unknown outputs after reset | once | seconds |
 | flow | command bench: stock OpenROAD flow of the logic | setup and hold slack at slow and fast, routing and antenna violations, die area | once | 2 minutes |
@@ -216,7 +216,7 @@ The planted wiring fault of the dither caps is aimed at quarter_typical, one run
 
 ## Use
 
-The converter at typical, one DC-code run and one extended-mode run side by side, with the DAC drawn and extracted first (10.6 minutes in a clean clone of the previous design, before extended_step got its 20 ns largest step; not timed since):
+The converter at typical, one DC-code run and one extended-mode run, with the DAC drawn and extracted first (10.6 minutes in a clean clone of the previous design, before extended_step got its 20 ns largest step; not timed since):
 
     make typical
 
