@@ -126,10 +126,17 @@ Settings of the converter fixture against a reference
         - over 1,100 in run 1
         - not run
         - not run
+      * - fixture and bypass=1
+        - 1 of 4
+        - 512 in run 1
+        - 1 of 4
+        - 466 in run 1
 
-   The first runs of the fixture took 428 s at tt and 426 s at ff_hot, against which the settings stopped after one run cost more, so none of them could be kept.
+   The first runs of the fixture took 428 s at tt and 426 s at ff_hot and read one input at tt and none at ff_hot off the reference.
+   Every other setting that was stopped after one run cost more than that, so none of them could be kept.
    xtrtol=7 alone took 40 % less CPU and scattered the codes by up to 13 LSB13 (fewest_inputs 0 at both corners), because trtol scales every truncation-error tolerance, that of the charge on the floating top plates too.
    chgtol 1e-16 beside it brought back every code of the reference at 1.6 times the CPU of the fixture, and at chgtol 1e-15 it cost more than the fixture and read two inputs at ff_hot off the reference in its first run.
+   bypass=1, which lets ngspice skip the evaluation of a device whose terminal voltages have not moved, took 336 s against 369 s for dc_codes at tt side by side with the same codes and residues moved by up to 7 uV, but in the first run of extended_carry it read one input at ff_hot off the reference where the fixture read none, so it was stopped there (its two runs ran beside the 2-core sign-off run, not under the load of the rest of the table).
    Kept: the fixture as it was, the cheapest setting with no more inputs off the reference at either corner, so dc_codes, extended_step and supply_ripple were not rerun for the choice.
    At ff_hot code 4095 holds four inputs in the reference as well, so that width is the circuit's, the threshold_spread that stays open there.
 

@@ -36,6 +36,7 @@ SETTINGS = {
     "xtrtol7_chgtol1e16": PRESENT + " xtrtol=7 chgtol=1e-16",
     "xtrtol7_chgtol3e16": PRESENT + " xtrtol=7 chgtol=3e-16",
     "xtrtol7_chgtol1e15": PRESENT + " xtrtol=7 chgtol=1e-15",
+    "bypass": PRESENT + " bypass=1",
 }
 
 # the outputs of each bench that hold a code

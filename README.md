@@ -75,7 +75,7 @@ Every row is met at every corner but two, which stay in signoff/pending with the
 
 The raw offset is a fraction of an LSB: the model puts the 511 to 512 transition at +0.024 LSB at tt, +0.005 LSB from the comparator alone and the rest from the first decision's position.
 The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
-The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical (the quarter ratio at tt), a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
+The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical (the quarter ratio at tt), a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr_two_samples (the first two samples of model_sndr), a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
 
 ## Model
 
@@ -178,41 +178,29 @@ The bridge is sized from the extraction (cells/dac.py), and the plot is made by 
 
 The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator inputs), xadc.xcore.xdac.lsb_p and xadc.xcore.xdac.lsb_n (the LSB-section nodes), xadc.b9 to xadc.b0 (the DAC code) and v(code), the output code read as one voltage.
 
-Two studies run outside CI and are recorded with their commands.
+Studies run outside CI and are recorded with their commands.
 doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (4.52 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`).
 Both were run on the comparator before its longer integration and on the DAC before its met2 sheet, and have not been run again.
+A third, studies/fixture_settings.py, runs converter benches with other solver settings of the converter fixture, each in a copy of the tree, and prints their codes against a reference and their CPU; its runs are recorded in doc/failures.rst.
 
 ## Simulation time
 
 Every ngspice run prints its own CPU time (benches/cputime.sh at the end of each .control block), and every command bench the CPU time of itself and its runs, because the sign-off records only wall time.
-`python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault.
-In the clean-clone `.ci/run` of commit ec1ce4d on 8 cores (2026-12-25), the whole run took 42.6 minutes and 18,138 s of CPU (user and system time of .ci/run), and the simulations of signoff/lepdithersar.toml were spent so:
+`python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault, with the position runs on a line of their own, and .ci/run prints that table and its own CPU time at the end.
 
-| Bench | Where | Runs | CPU (s) | Share |
-|---|---|---|---|---|
-| model (block runs, position runs at each corner, model) | 3 corners, 10 samples | 13 | 4,450 | 25.4 % |
-| supply_ripple | 3 corners | 3 | 4,355 | 24.8 % |
-| extended_carry | tt | 1 | 1,871 | 10.7 % |
-| extended_step | 3 corners | 3 | 1,699 | 9.7 % |
-| model_agreement | 3 corners | 3 | 1,579 | 9.0 % |
-| dc_codes | 3 corners | 3 | 1,387 | 7.9 % |
-| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 712 | 4.1 % |
-| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 698 | 4.0 % |
-| power | tt | 1 | 210 | 1.2 % |
-| flow, track_leak, comparator_delay, sampler_switch, nonoverlap_timing, logic, comparator_noise, dac_coupling | | 14 | 288 | 1.6 % |
-| faults: bridge_of_two_units (model, 10 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 12 | 289 | 1.6 % |
-
-This is over the 30 minutes and 12,400 s that CI aims at, and a machine with 2 cores would need about 150 minutes, past CI's 120; it stays in signoff/pending.
-The position runs add about 1,000 s a corner and extended_carry about 1,900 s to the 12,376 s of the run before them.
-The CPU time of a run grows with the load of the machine: dc_codes at tt took 478 s inside the sign-off run and 202 s with one other run on the machine.
+.ci/run gives each sign-off as many jobs as `nproc` reports, and every command bench runs its decks one after another, so no more ngspice processes than cores run at once (the flow takes one core as well).
+A run takes more CPU when more processes share the machine: dc_codes at tt took 429 s beside six other simulations on 8 cores and 478 s inside the sign-off run of commit ec1ce4d with twelve jobs, against 359 s in the 2-core run below.
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
+They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference.
+ngspice holds trtol at 1 in every deck with the d_cosim logic, and `.options xtrtol=7` took 40 % less CPU but read 13 and 14 inputs off, since trtol also scales the charge tolerance of the floating top plates.
+With chgtol=1e-16 beside it every code came back, at 1.6 times the CPU, so the fixture keeps its settings.
 reltol 1e-4 is not usable: side by side at tt, extended_carry read its codes out of order there (doc/failures.rst).
-A frame of the converter cost 23.5 s at those settings and 49.1 s with the sparse solver at reltol 1e-5, in runs of 1.1 and 2.1 frames of the dc_codes deck at tt on the schematic DAC with five runs on the machine.
+dc_codes, supply_ripple and extended_step stop one clock after their last code is registered instead of half a frame later, and side by side at tt they read the same codes, residues and lsb range as before.
 The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5; reltol 5e-7 moved no threshold by more than 2e-5 LSB at 1.7 times the CPU.
 The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt.
 nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of a step of 0.05 ns.
-The planted wiring fault of the dither caps is aimed at quarter_typical, one run at tt, where its first version reran all 24 dither_weights samples.
+A planted fault reruns every sample of its row, so the wiring fault of the dither caps is aimed at quarter_typical (one run at tt) and the bridge of two units at model_sndr_two_samples, the first two samples of model_sndr at ss_cold.
 
 ## Use
 
