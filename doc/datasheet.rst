@@ -82,7 +82,7 @@ After reset the first done comes at the end of the first complete output sample.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of .ci/run in a clean clone of commit ec1ce4d on 8 cores (signoff run signoff/lepdithersar.toml with twelve jobs, 2558 s for the whole of .ci/run), on 2026-12-25.
+Every figure below comes from one run of .ci/run in a clean clone of commit d43abd7 restricted to two cores (taskset -c 0,1 with the rest of the machine idle; signoff run signoff/lepdithersar.toml with two jobs, 4762 s for the whole of .ci/run), on 2026-12-25.
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
 The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
@@ -244,6 +244,22 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - at most 150 uV
      - 57.5
      - met (stretch)
+   * - carry_fewest
+     - extended_carry.fewest_inputs
+     - extracted DAC, other blocks schematic
+     - 1
+     - tt
+     - at least 1 inputs
+     - 0
+     - met
+   * - carry_most
+     - extended_carry.most_inputs
+     - extracted DAC, other blocks schematic
+     - 3
+     - tt
+     - at most 3 inputs
+     - 0
+     - met
    * - plate_peak
      - plate_voltages.max_v
      - extracted DAC, other blocks schematic
@@ -420,21 +436,13 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - at most 0.15 LSB
      - 0.0858
      - met
-   * - carry_fewest
-     - extended_carry.fewest_inputs
-     - extracted DAC, other blocks schematic
-     - 1
-     - tt
-     - at least 1 inputs
-     - 0
-     - met
-   * - carry_most
-     - extended_carry.most_inputs
-     - extracted DAC, other blocks schematic
-     - 3
-     - tt
-     - at most 3 inputs
-     - 0
+   * - model_sndr_two_samples
+     - model.native_sndr_db
+     - model, block runs on the extracted DAC
+     - 60.64
+     - ss_cold sample 1, worst of 2
+     - at least 57 dB
+     - 3.64
      - met
 
 sampler_stress, a row of the project, is the one row missed.

@@ -148,8 +148,8 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious
      - .ci/run takes as many sign-off jobs as nproc gives, every command bench runs its decks one after another, and the flow takes one core, so no more simulations than cores run at once.
        The converter fixture keeps KLU at reltol 5e-5, chosen against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot, since xtrtol=7 scattered the codes and the settings that held them cost more.
-       dc_codes, supply_ripple and extended_step stop one clock after their last code, and the planted bridge fault reruns two mismatch samples instead of ten.
-     - The settings record and the 2-core entry in doc/failures.rst, the README's CPU table with the position runs on a line of their own, and the clean-clone run of .ci/run on two cores.
+       dc_codes, supply_ripple and extended_step stop one clock after their last code, the planted bridge fault reruns two mismatch samples instead of ten, and extended_carry's rows come first among the project rows so that its serial runs start early.
+     - The settings record and the 2-core entry in doc/failures.rst, the README's CPU table with the position runs on a line of their own, and the clean-clone run of .ci/run of commit d43abd7 on two cores: exit 0 in 79.4 minutes and 9,302 s of CPU, over the 7,200 s aim, which stays in signoff/pending.
    * - a
      - benches/nonoverlap_timing.sp included the standard cells through a fixed install path.
      - minor

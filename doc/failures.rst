@@ -42,6 +42,14 @@ Codes moved by 1/8 LSB with KLU at reltol 1e-4
    Fix: KLU at reltol 5e-5, which gave every code of the sparse solver at 1e-5 in dc_codes, extended_step and all three supply_ripple runs, run side by side at tt on the schematic.
    The kick is a dynamic offset of a fraction of an LSB that depends on the DAC state, and the error model must carry it.
 
+CI past its bench time-outs on two cores
+   A clean clone of commit c3ac7e9 restricted to two cores (`taskset -c 0,1`, with other simulations on the remaining cores) ran 2 hours 17 minutes and 13,164 s of CPU and ended in SIGNOFF FAIL: 13 of the 40 rows of signoff/lepdithersar.toml had no value, because dc_codes, extended_step, power, supply_ripple and model_agreement ran past their bench time-outs.
+   Cause: .ci/run took twelve sign-off jobs, and a command bench started all its decks at once (four for extended_carry, three for supply_ripple and model_agreement, three position runs at a time), so up to seven ngspice processes shared two cores, and each run took more CPU as well as more time.
+   dc_codes at tt took 478 s inside the twelve-job sign-off run on 8 cores and 202 s beside one other run.
+   Fix: .ci/run takes as many jobs as `nproc` gives, every command bench runs its decks one after another, and the flow runs on one core.
+   dc_codes, supply_ripple and extended_step stop one clock after their last code, the planted bridge fault reruns two model samples instead of ten, and extended_carry's rows come first among the project rows with a time-out of 90 minutes.
+   A clean clone of commit d43abd7 restricted to two cores, the rest of the machine idle, then exited 0 in 79.4 minutes and 9,302 s of CPU, with dc_codes at tt at 204 s (README, Simulation time).
+
 Extended mode
 -------------
 
@@ -136,7 +144,7 @@ Settings of the converter fixture against a reference
    Every other setting that was stopped after one run cost more than that, so none of them could be kept.
    xtrtol=7 alone took 40 % less CPU and scattered the codes by up to 13 LSB13 (fewest_inputs 0 at both corners), because trtol scales every truncation-error tolerance, that of the charge on the floating top plates too.
    chgtol 1e-16 beside it brought back every code of the reference at 1.6 times the CPU of the fixture, and at chgtol 1e-15 it cost more than the fixture and read two inputs at ff_hot off the reference in its first run.
-   bypass=1, which lets ngspice skip the evaluation of a device whose terminal voltages have not moved, took 336 s against 369 s for dc_codes at tt side by side with the same codes and residues moved by up to 7 uV, but in the first run of extended_carry it read one input at ff_hot off the reference where the fixture read none, so it was stopped there (its two runs ran beside the 2-core sign-off run, not under the load of the rest of the table).
+   bypass=1, which lets ngspice skip the evaluation of a device whose terminal voltages have not moved, took 336 s against 369 s for dc_codes at tt side by side with the same codes and residues moved by up to 7 uV, but in the first run of extended_carry it read one input at ff_hot off the reference where the fixture read none, so it was stopped there (its two runs ran beside a two-core sign-off run that a restart of the machine later cut off, not under the load of the rest of the table).
    Kept: the fixture as it was, the cheapest setting with no more inputs off the reference at either corner, so dc_codes, extended_step and supply_ripple were not rerun for the choice.
    At ff_hot code 4095 holds four inputs in the reference as well, so that width is the circuit's, the threshold_spread that stays open there.
 

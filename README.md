@@ -59,7 +59,7 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
 It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
-The figures below come from the same run, `.ci/run` in a clean clone on 8 cores (commit ec1ce4d, 2026-12-25, 42.6 minutes).
+The figures below come from the same run, `.ci/run` in a clean clone of commit d43abd7 restricted to two cores (2026-12-25, 79.4 minutes; see Simulation time), and each of them read the same in the 8-core run of commit ec1ce4d before the decks were trimmed.
 
 The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
 Every row is met at every corner but two, which stay in signoff/pending with their three attempts (doc/failures.rst): sampler_stress reads 2.011 V at ff_hot against 1.98 V, and threshold_spread 0.072 LSB at ff_hot against 0.0625 LSB.
@@ -189,7 +189,35 @@ Every ngspice run prints its own CPU time (benches/cputime.sh at the end of each
 `python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault, with the position runs on a line of their own, and .ci/run prints that table and its own CPU time at the end.
 
 .ci/run gives each sign-off as many jobs as `nproc` reports, and every command bench runs its decks one after another, so no more ngspice processes than cores run at once (the flow takes one core as well).
-A run takes more CPU when more processes share the machine: dc_codes at tt took 429 s beside six other simulations on 8 cores and 478 s inside the sign-off run of commit ec1ce4d with twelve jobs, against 359 s in the 2-core run below.
+A run takes more CPU when more processes share the machine: dc_codes at tt took 478 s inside the sign-off run of commit ec1ce4d with twelve jobs on 8 cores, 429 s beside six other simulations, and 204 s in the 2-core run below, with one other simulation beside it.
+
+`.ci/run` in a clean clone of commit d43abd7 restricted to two cores (`taskset -c 0,1`, the rest of the machine idle, an empty HOME, 2026-12-25) exited 0 after 79.4 minutes (4,762 s) and 9,302 s of CPU (user and system time of .ci/run and its children: 9,179 s and 124 s).
+signoff/dac.toml gave SIGNOFF PASS, and signoff/lepdithersar.toml SIGNOFF OPEN with sampler_stress and threshold_spread in signoff/pending; its spec check took 4,485 s with two jobs.
+The sign-off was seen to start its benches in the order of their rows, the locked rows first, so extended_carry, whose four runs go one after another, has its rows first among the project rows; in this run it started 55 minutes in and ended 2 minutes after the last other bench.
+The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run):
+
+| Bench | Where | Runs | CPU (s) | Share |
+|---|---|---|---|---|
+| model position runs | 3 corners | 122 | 2,181 | 24.6 % |
+| supply_ripple (three runs a corner) | 3 corners | 3 | 1,816 | 20.5 % |
+| extended_carry (four runs) | tt | 1 | 1,415 | 16.0 % |
+| extended_step | 3 corners | 3 | 689 | 7.8 % |
+| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 667 | 7.5 % |
+| dc_codes | 3 corners | 3 | 600 | 6.8 % |
+| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 421 | 4.7 % |
+| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 377 | 4.3 % |
+| model (block runs and the model) | 3 corners, 10 samples | 13 | 324 | 3.7 % |
+| flow | | 1 | 93 | 1.0 % |
+| power | tt | 1 | 90 | 1.0 % |
+| comparator_delay, sampler_switch, nonoverlap_timing, track_leak, logic, comparator_noise, dac_coupling | | 15 | 120 | 1.4 % |
+| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 62 | 0.7 % |
+| all simulations | | | 8,854 | 100 % |
+
+A command bench counts as one run of its corner; the position runs are counted one by one and are left out of the model's line.
+The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,654 s and the position runs 2,181 s, 88 % of the whole between them.
+That is over the 7,200 s that CI aims at, so the row stays in signoff/pending.
+The rest of it was not found in the configuration: the three planted faults rerun one dither_weights run, two model samples and the logic bench, the frame that a converter run discards is its first conversion from reset, kept so that every input is converted as in use, and the one repeated run, model_agreement's converter run at the dc_codes inputs, cannot be shared, since the sign-off runs each bench in its own folder and the locked rows dc_linearity and model_agreement each name a figure of their own bench.
+It waits on the solver tolerance, which the position runs and the converter fixture need because a decision close to its threshold is decided by the clock-edge kick, and which can be loosened only once the kick is cured at its source.
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
 They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference.
