@@ -194,7 +194,7 @@ A run takes more CPU when more processes share the machine: dc_codes at tt took 
 `.ci/run` in a clean clone of commit d43abd7 restricted to two cores (`taskset -c 0,1`, the rest of the machine idle, an empty HOME, 2026-12-25) exited 0 after 79.4 minutes (4,762 s) and 9,302 s of CPU (user and system time of .ci/run and its children: 9,179 s and 124 s).
 signoff/dac.toml gave SIGNOFF PASS, and signoff/lepdithersar.toml SIGNOFF OPEN with sampler_stress and threshold_spread in signoff/pending; its spec check took 4,485 s with two jobs.
 The sign-off was seen to start its benches in the order of their rows, the locked rows first, so extended_carry, whose four runs go one after another, has its rows first among the project rows; in this run it started 55 minutes in and ended 2 minutes after the last other bench.
-The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run):
+The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run, with its smallest lines merged):
 
 | Bench | Where | Runs | CPU (s) | Share |
 |---|---|---|---|---|
@@ -215,9 +215,9 @@ The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table 
 
 A command bench counts as one run of its corner; the position runs are counted one by one and are left out of the model's line.
 The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,654 s and the position runs 2,181 s, 88 % of the whole between them.
-That is over the 7,200 s that CI aims at, so the row stays in signoff/pending.
+The run as a whole stayed well inside CI's 120 minutes on two cores, but its 9,302 s of CPU are over the 7,200 s that CI aims at, so ci:cpu_seconds stays in signoff/pending.
 The rest of it was not found in the configuration: the three planted faults rerun one dither_weights run, two model samples and the logic bench, the frame that a converter run discards is its first conversion from reset, kept so that every input is converted as in use, and the one repeated run, model_agreement's converter run at the dc_codes inputs, cannot be shared, since the sign-off runs each bench in its own folder and the locked rows dc_linearity and model_agreement each name a figure of their own bench.
-It waits on the solver tolerance, which the position runs and the converter fixture need because a decision close to its threshold is decided by the clock-edge kick, and which can be loosened only once the kick is cured at its source.
+The rest waits on the solver tolerance, which the position runs and the converter fixture need because a decision close to its threshold is decided by the clock-edge kick, and which can be loosened only once the kick is cured at its source.
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
 They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference.
