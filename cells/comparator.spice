@@ -3,26 +3,33 @@
 .subckt comparator_strongarm inp inn clk outp outn xp xn vdda vssa
 
 * tail
-* long and narrow, so the pair runs near weak inversion for the best gm/id. with the caps below
-* it stretches the integration to average the differential kick at the clock edge, whose sign
-* follows the dac code, as far as the decision time at ss_cold allows
-xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.75 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* long and narrow, so the pair runs near weak inversion for the best gm/id
+xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail pull-down in reset
+* drains the peak the floating tail keeps from a high input, so every edge starts from the
+* pair's own reset level. no shorter, or it pulls the tail below that level and the
+* precharge feeds the pair through the whole reset.
+xtailreset vssa clk tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
-* lvt for its low flicker noise. 3 um2 per side gives about 4.5 mV offset sigma
-* and keeps the input under 30 fF.
+* lvt for its low flicker noise. 2 um2 per side gives about 5.5 mV offset sigma and leaves
+* input capacitance for the kick cancellers
 xinp1 xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinp2 xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinp3 xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinn1 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinn2 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn3 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* kick cancellers
+* inverted in reset with source and drain on clk, they hand their channel charge back to
+* the inputs as clk rises, against the charge the pair draws as its channel forms.
+xkickp clk inp clk vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickn clk inn clk vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration caps
-* 266 fF each, twice what the input noise needs, to stretch the integration. most of the
-* decision energy goes here.
-xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
-xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+* sized for the input noise at ff_hot, most of the decision energy goes here
+xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cross-coupled pair, outn falls when inp wins
 * minimum size, regeneration is short next to the integration

@@ -11,13 +11,17 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 
 # bit, units, sampled during track, pull-up width, pull-down width
+# bits 9 to 4 pull up and down through equal resistance, about 2.5 kohm on bits 9 and 7 to 4 and
+# 5 kohm on bit 8 at tt, because the comparator's clock edge draws charge from the top plates
+# and a plate held harder one way than the other turns that charge into a code-dependent
+# threshold. the pull-downs are widened for their vref gate drive, never weakened.
 MSB = [
-    (9, 64, True, 4, 1),
-    (8, 32, True, 2, 0.5),
-    (7, 16, True, 1, 0.42),
-    (6, 8, True, 0.42, 0.42),
-    (5, 4, True, 0.42, 0.42),
-    (4, 2, True, 0.42, 0.42),
+    (9, 64, True, 4.5, 1.6),
+    (8, 32, True, 2.3, 0.8),
+    (7, 16, True, 4.6, 0.7),
+    (6, 8, True, 4.6, 0.7),
+    (5, 4, True, 4.6, 0.7),
+    (4, 2, True, 4.6, 0.7),
     (3, 1, False, 0.42, 0.42),
 ]
 
@@ -100,10 +104,11 @@ def input_stage(bit):
 def tristate_driver(side, bit, level, wp, wn):
     net = f"b{side}{bit}"
     # l = 0.5 on the pull-up, so that the off lvt channel does not leak into vref while its
-    # plate tracks the input
+    # plate tracks the input. the pull-down's nor runs from vref, so that both devices have
+    # 1.2 V of gate drive and their ratio holds over the supply.
     return [
         f"xgate_up_{side}{bit} en_buf {level} up_{side}{bit} vdda vssa dac_nand2",
-        f"xgate_down_{side}{bit} en_inv {level} down_{side}{bit} vdda vssa dac_nor2",
+        f"xgate_down_{side}{bit} en_inv {level} down_{side}{bit} vref vssa dac_nor2",
         mos(f"xup_{side}{bit}", net, f"up_{side}{bit}", "vref", "vdda", PFET_LVT, wp, 0.5),
         mos(f"xdown_{side}{bit}", net, f"down_{side}{bit}", "vssa", "vssa", NFET, wn, DOWN_LENGTH.get(bit, 0.15)),
     ]
@@ -209,13 +214,13 @@ def split(lines):
                      for net in line.split()[1:5])
     inputs = [f"b{bit}" for bit in range(9, -1, -1)] + ["d2", "d1", "d0", "en"]
     shared = list(dict.fromkeys(net for net in nets(logic) if net in drawn_nets))
-    shared = [net for net in shared if net not in ("vdda", "vssa")]
+    shared = [net for net in shared if net not in ("vref", "vdda", "vssa")]
 
     ports = ["top_p", "top_n"]
     ports += [f"bp{bit}" for bit, _, sampled, _, _ in MSB if sampled]
     ports += [f"bn{bit}" for bit, _, sampled, _, _ in MSB if sampled]
     ports += shared + ["phi_t", "phi_tb", "vref", "vdda", "vssa"]
-    text = [wrap(".subckt dac_logic", inputs + shared + ["vdda", "vssa"])]
+    text = [wrap(".subckt dac_logic", inputs + shared + ["vref", "vdda", "vssa"])]
     text += ["* bit and enable buffers, and the nand and nor pre-drivers of each bottom-plate switch"]
     text += [" ".join(words) for words in logic]
     text += [".ends", "", wrap(".subckt dac", ports)]

@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the requirement
 A second reading of the plan against the specification added finding 9, which changed the sampling scheme.
 A reading of the first landing, checked with runs of its netlist, added findings 10 to 14.
 A reading of the released design added findings 15 to 21, and a reading of the plan for one threshold at every decision added findings 22 to 27 (findings 17, 19 and 21 concern a background calibration that is not built).
-A reading of the plan for the kick's cure added findings 28 to 32, of which finding 32, the CPU time of the sign-off, is built here and findings 28 to 31 wait for the cure.
+A reading of the plan for the kick's cure added findings 28 to 32.
 The table keeps the failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -143,6 +143,26 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - serious if built that way
      - Not built.
      - analog_power at tt and comparator_decision at every corner with the mended comparator.
+   * - 28
+     - The offsets recorded before the longer integration fit offset = c + sum of w_b s_b(D) within 0.011 LSB with w_9 = 0.040, w_8 = 0.034, w_7 = 0.056 and bits 6 and below 0.038 LSB, so bits 8 to 4 carry as much of the kick as bit 9, and matching bits 9 to 7 alone would leave about 0.076 LSB.
+     - serious
+     - The pull-up and pull-down of every bit from 9 to 4 are matched, and the position runs print the fitted terms w_9, w_8, w_7 and w_6 (bits 6 and below) with their residual.
+     - The model bench at the three corners before and after the cure (doc/failures.rst): w_7 and w_6 fell from 0.011 to 0.021 and 0.005 to 0.015 LSB to 0.002 LSB or less, and threshold_spread to 0.012, 0.009 and 0.032 LSB at tt, ss_cold and ff_hot.
+   * - 29
+     - The pull-down gate took vdda from its pre-driver and the pull-up only vref, so up over down moved by 1.3 to 1.5 times between supplies of 1.62 V and 1.98 V.
+     - serious
+     - The NOR that drives the pull-down gates of bits 9 to 4 runs from vref, so both devices have 1.2 V of gate drive at any supply.
+     - driver_resistance in signoff/dac.toml at the three corners and both supply ends (0.99 to 1.11 at tt, 1.14 to 1.56 at ss_cold, 0.81 to 1.07 at ff_hot), and the position runs at tt with 1.62 V and 1.98 V, threshold_spread 0.044 and 0.064 LSB before the cure and 0.006 and 0.015 LSB after (doc/failures.rst).
+   * - 30
+     - Matching by weaker pull-downs brings back the plate dips below vssa, and stronger pull-ups leak more into vref in track.
+     - serious
+     - The pull-ups are widened, and the pull-downs are widened as well so that their R at 1.2 V of gate drive is no higher than before at 1.62 V.
+     - plate_voltages and track_leak at every corner in the sign-off on the cured design.
+   * - 31
+     - Compensating charge from the falling clock adds to the kick, and a capacitor or a half-size dummy large enough to cancel it exceeds the 2 fF left under the input capacitance row.
+     - serious
+     - A tail pull-down in reset takes the history out of the tail, and an lvt nfet on each input with source and drain on the rising clock hands back its channel charge as the pair forms its own; the input pair went from three fingers to two, which freed the room and shrank the charge.
+     - comparator_input_cap at every corner (20.5 fF to 20.7 fF) and threshold_spread in the sign-off.
    * - 32
      - The CPU steps of the plan do not reach 7,200 s, and a command bench that starts all its decks at once puts more ngspice processes than cores on the machine (two sign-off jobs on 2 cores could run seven), so every run takes more CPU and benches run past their time-outs.
      - serious

@@ -83,7 +83,8 @@ Solver tolerance of the position runs and of extended_carry
    The position runs at reltol 5e-7, vntol 1e-9 and abstol 1e-15, ten times tighter than benches/positions.spice, found every flip in the same 1/128 LSB bracket, and no position's threshold moved by more than 2e-5 LSB (threshold_spread 0.05290 LSB against 0.05287 LSB), at 1,703 s of CPU for the model bench against 997 s.
    extended_carry with the converter fixture at reltol 5e-6, vntol 1e-8 and abstol 1e-14, ten times tighter than benches/adc_circuit.spice, read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099, two inputs in every code, at 3,678 s of CPU against 1,875 s.
    At the sign-off's reltol 5e-5 five of the sixteen inputs read one LSB13 away from that (1 to 3 inputs a code), so at 1/16 LSB steps the bench still carries an error of the solver of about 1/8 LSB.
-   The sign-off keeps reltol 5e-5, because a tighter converter fixture would add about 1,800 s of CPU to extended_carry alone, and this record stays open.
+   The sign-off keeps reltol 5e-5, because a tighter converter fixture would add about 1,800 s of CPU to extended_carry alone.
+   On the cured comparator the fixture reads every input of the reference at tt and ff_hot (Settings of the converter fixture on the cured design).
 
 Settings of the converter fixture against a reference
    extended_carry was run at tt and ff_hot with the options line of benches/adc_circuit.spice replaced, each setting in a copy of the tree of its own, by `python3 studies/fixture_settings.py OUT SETTINGS tt,ff_hot extended_carry`, with eight simulations at once on the 8-core machine, one ngspice each.
@@ -148,6 +149,38 @@ Settings of the converter fixture against a reference
    Kept: the fixture as it was, the cheapest setting with no more inputs off the reference at either corner, so dc_codes, extended_step and supply_ripple were not rerun for the choice.
    At ff_hot code 4095 holds four inputs in the reference as well, so that width is the circuit's, the threshold_spread that stays open there.
 
+Settings of the converter fixture on the cured design
+   The reference run of extended_carry at ff_hot was repeated on the design before the cure (`python3 studies/fixture_settings.py OUT reference ff_hot extended_carry`, 4,144 s of CPU) and read 4092 4093 4093 4094 4094 4095 4095 4095 4095 4096 4096 4097 4097 4098 4098 4099, code 4095 four inputs wide.
+   On the cured design the reference, the fixture and the fixture at reltol 1e-4 ran side by side at tt and ff_hot, nine simulations at once on the 8-core machine with other runs beside them (`python3 studies/fixture_settings.py OUT reference,present,reltol1e4 tt,ff_hot extended_carry`).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - tt, inputs off
+        - tt, CPU (s)
+        - ff_hot, inputs off
+        - ff_hot, CPU (s)
+      * - reference (KLU, reltol 5e-6)
+        - 0
+        - 4,075
+        - 0
+        - 3,836
+      * - fixture (KLU, reltol 5e-5)
+        - 0
+        - 2,399
+        - 0
+        - 2,255
+      * - fixture at reltol 1e-4
+        - 10
+        - 2,070
+        - 10
+        - 1,917
+
+   The reference and the fixture read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099 at tt, two inputs in every code, and 4092 4093 4093 4094 4094 4095 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099 at ff_hot, where code 4095 now holds three.
+   At reltol 1e-4 code 4095 held five inputs and 4098 none at tt, and the codes ran out of order at ff_hot, for 14 % to 15 % less CPU.
+   Kept: the fixture as it was, the only setting here that reads the reference at both corners.
+
 Comparator
 ----------
 
@@ -174,7 +207,87 @@ Comparator threshold differs between decision positions
    Fix: 266 fF integration caps and a tail of l = 1.75, 3.5 times the integration time.
    The decision at ss_cold then takes 46.4 ns, and the input noise estimate falls to 43 uV to 92 uV (comparator_delay and comparator_noise at the three corners, schematic).
    extended_carry at tt then read 4092 4093 4093 4093 4094 4095 4095 4095 4096 4096 4096 4097 4097 4098 4098 4099, one to three inputs in every code.
-   threshold_spread stays over its limit at ff_hot, 0.080 LSB with the tail at l = 1.5 (three times the integration, 41.2 ns at ss_cold) and 0.072 LSB at l = 1.75, and it stays in signoff/pending with these attempts.
+   threshold_spread stayed over its limit at ff_hot, 0.080 LSB with the tail at l = 1.5 (three times the integration, 41.2 ns at ss_cold) and 0.072 LSB at l = 1.75.
+   The kick was then cured at its source (next two entries), and the integration went back to 133 fF and l = 1.0.
+
+Kick measured by its cause
+   The position runs fit each position's threshold to c + sum of w_b s_b(D) over the trial code D and print the kick area, the top-plate difference less its value before the comparator's clock edge, integrated until the StrongARM outputs part.
+   On the design of commit 12af53a (266 fF, tail l = 1.75), the model bench (`signoff sim signoff/lepdithersar.toml model --corner CORNER --samples 0`, extracted DAC, other cells schematic) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - threshold_spread (LSB)
+        - w_9
+        - w_8
+        - w_7
+        - w_6 and below
+        - residual
+        - area at 511, 512 (mV ns)
+      * - tt
+        - 0.053
+        - 0.019
+        - 0.009
+        - 0.015
+        - 0.011
+        - 0.000
+        - -1.17, +1.26
+      * - tt, 1.62 V
+        - 0.044
+        - 0.009
+        - 0.005
+        - 0.013
+        - 0.010
+        - 0.002
+        - -1.37, +1.43
+      * - tt, 1.98 V
+        - 0.064
+        - 0.026
+        - 0.013
+        - 0.019
+        - 0.012
+        - 0.006
+        - -1.07, +1.16
+      * - ss_cold
+        - 0.038
+        - 0.016
+        - 0.008
+        - 0.011
+        - 0.005
+        - 0.004
+        - -0.94, +0.99
+      * - ff_hot
+        - 0.072
+        - 0.008
+        - 0.006
+        - 0.021
+        - 0.015
+        - 0.004
+        - -1.70, +1.79
+
+   The weights are in LSB, so bits 8 to 4 together outweighed bit 9 at every corner, and bit 9 grew with the supply.
+   The driver resistance bench (`signoff sim signoff/dac.toml driver_resistance`, extracted DAC) gave the reason.
+   At tt the pull-ups of bits 9 and 8 were 2.77 kohm and 5.69 kohm at 1.62 V against pull-downs of 2.44 kohm and 5.15 kohm, and 2.94 kohm and 6.01 kohm at 1.98 V against 1.98 kohm and 4.16 kohm, because the pull-down gates took vdda and the pull-ups only vref.
+   The pull-ups of bit 7 (11.8 kohm) and of bits 6 to 4 (26.1 kohm) stood against pull-downs of 2.53 kohm, and up over down ran from 0.86 to 2.18 on bits 9 and 8 and from 4.4 to 16.7 on bits 7 to 4 over the corners and both supply ends.
+   studies/kick_charge.sp put the charge that the comparator draws from each input, from the clock edge until an output leaves its precharge by 0.1 V, at 5.8 fC at tt (0.91 V, balanced), 5.4 fC at ss_cold and 6.3 fC at ff_hot, and at 7.4 fC to 8.4 fC after a full-scale decision, since the floating tail kept its peak at 1.0 V to 1.3 V.
+
+Kick cured by matched drivers, a tail pull-down and kick cancellers
+   Tried first at block level (studies/kick_charge.sp, tt): pfets from the tail to vssa through reset.
+   At l = 0.15 the history went but the energy rose from 2.0 pJ to 2.5 pJ, since the tail fell below the pair's reset level and the precharge fed the pair through the whole reset, and lvt devices (l = 0.35, or the body on the tail) took 3.9 pJ to 4.8 pJ.
+   Longer ones (l = 1 to 3, standard or hvt) cleared only part of the history, and the tail cannot start at its integrating level (0.34 V at tt) without current through the pair in reset.
+   Kept: a pfet of w = 0.42, l = 0.5 from the tail to vssa, on in reset, which takes the tail after a full-scale decision to 0.87 V instead of 1.12 V at about 0.01 pJ.
+   Against the charge of the pair, an nfet_01v8_lvt on each input with source and drain on clk hands its channel back to the input as clk rises; at w = 1 it left 1.9, 0.9 and 0.25 fC at l = 0.5, 0.8 and 1.0, and 1.2 was kept.
+   With the pair cut from three fingers to two, 133 fF and tail l = 1.0, the charge at 0.91 V is -0.45, -0.11 and -1.12 fC at tt, ss_cold and ff_hot, and 0.29 fC at tt after a full-scale decision.
+   Attempt 1, the comparator alone on the old drivers (position runs, tt): threshold_spread 0.059 LSB, areas -0.17 and +0.20 mV ns, but w_7 0.008 and w_6 0.017, over the limit with the shorter integration.
+   Attempt 2, the drivers alone with the 266 fF comparator: bits 9 to 4 pulled up and down through equal resistance, with their pull-down gates driven from a NOR on vref, the pull-ups widened (4.5, 2.3 and 4.6 um on bits 9, 8 and 7 to 4) and the pull-downs widened for their 1.2 V gate drive (1.6, 0.8 and 0.7 um), never weakened.
+   Up over down then reads 0.99 to 1.11 at tt, 1.14 to 1.56 at ss_cold and 0.81 to 1.07 at ff_hot.
+   threshold_spread at tt fell to 0.011 LSB, with areas +0.19 and -0.19 mV ns.
+   Attempt 3, both together with 133 fF and l = 1.0: threshold_spread 0.012, 0.009 and 0.032 LSB at tt, ss_cold and ff_hot, areas at 511 and 512 of -0.021 and +0.016, -0.017 and -0.002, and +0.048 and -0.048 mV ns.
+   At tt with a supply of 1.62 V and 1.98 V it reads 0.006 and 0.015 LSB, and the difference of the two areas -0.016 and -0.056 mV ns against -2.80 and -2.22 mV ns before.
+   At ff_hot the rest is bits 9 and 8 (w_9 0.016, w_8 0.009 LSB), whose pull-downs at l = 0.5 weaken more with heat than the pull-ups.
+   The decision for 20 uV takes 12.2 ns, 17.5 ns and 9.3 ns at tt, ss_cold and ff_hot, the comparator takes 1.05 pJ a decision at tt against 1.98 pJ, and the input capacitance is 20.6 fF to 20.7 fF (comparator_delay, schematic).
+   With the matched drivers and the earlier comparator, plate_voltages read the lowest plate at -0.068 V to -0.110 V over the corners against -0.158 V in the last sign-off, and track_leak 0.066 mV at ff_hot and 1.62 V against 0.038 mV, from the wider pull-ups.
 
 Sampler
 -------
@@ -239,6 +352,14 @@ Top plates leaking 1.4 nA at ff_hot with a 1.62 V supply
 
 Open
 ----
+
+Model position offsets wider than the comparator thresholds at ff_hot
+   `make records` on the cured design put the model's position offsets 0.055, 0.063 and 0.148 LSB apart at tt, ss_cold and ff_hot, while the comparator thresholds of the same position runs spread 0.012, 0.009 and 0.032 LSB.
+   An offset is the trial level from the model's weights less the flip, so it also holds the DAC's level at the trial code against the sum of weights that the block run measures one bit at a time at code 512.
+   At ff_hot the positions with bit 9 clear (trial codes 511, 384 and 256) read 0.08 to 0.14 LSB lower than the others.
+   The model then misses 160 extended codes at ff_hot (extended DNL -1.00 to +1.10 LSB13, extended ENOB 11.30 bits), and the model bench of the design before the cure read offsets 0.141 LSB apart and extended DNL 1.26 LSB13 there.
+   extended_carry at ff_hot at ten times tighter tolerance reads one to three inputs in every code across the mid-scale carry, so the converter runs do not show a 0.13 LSB error at code 511.
+   The cause is not found yet.
 
 Sampler stress 2.022 V at ff_hot, attempt 1
    The 1 ns phase edges couple into small nodes that sit at a rail (the starved-inverter nodes by about 40 mV, the gate and bottom nodes by 17 mV to 23 mV).

@@ -10,15 +10,15 @@ SNDR is for a -1 dBFS sine of 4096 samples near Nyquist, with the model's noise 
 =================================== ================== ================== ==================
 Figure                              tt                 ss_cold            ff_hot            
 =================================== ================== ================== ==================
-native DNL (LSB)                    -0.042 to +0.009   -0.064 to +0.004   -0.013 to +0.047  
-native INL (LSB)                    -0.028 to +0.028   -0.041 to +0.038   -0.046 to +0.051  
+native DNL (LSB)                    -0.056 to +0.054   -0.091 to +0.058   -0.142 to +0.132  
+native INL (LSB)                    -0.068 to +0.068   -0.079 to +0.077   -0.150 to +0.150  
 native missing codes                0                  0                  0                 
-extended DNL (LSB13)                -0.336 to +0.075   -0.539 to +0.007   -0.068 to +0.415  
-extended INL (LSB13)                -0.225 to +0.229   -0.347 to +0.318   -0.380 to +0.425  
-extended missing codes, 8 to 8191   0                  0                  0                 
-native SNDR (dB)                    60.66              60.72              60.55             
-extended SNDR (dB)                  74.06              75.27              72.24             
-extended ENOB (bit)                 12.01              12.21              11.71             
+extended DNL (LSB13)                -0.447 to +0.432   -0.754 to +0.440   -1.000 to +1.099  
+extended INL (LSB13)                -0.544 to +0.544   -0.658 to +0.638   -1.220 to +1.220  
+extended missing codes, 8 to 8191   0                  0                  160               
+native SNDR (dB)                    60.58              60.64              60.25             
+extended SNDR (dB)                  73.13              73.81              69.79             
+extended ENOB (bit)                 11.86              11.97              11.30             
 =================================== ================== ================== ==================
 
 .. image:: model_dnl_inl.png

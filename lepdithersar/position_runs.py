@@ -16,6 +16,12 @@ EDGE_S = 0.2e-9
 STEPS_LSB = (1 / 32, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 1.0, 2.0, 4.0)
 RESOLUTION_LSB = 1 / 128
 
+# the comparator's clock and the strongarm outputs, which part at the end of the integration
+CLOCK = "xcore.clk_cmp"
+OUTP = "xcore.xcomparator.outp"
+OUTN = "xcore.xcomparator.outn"
+SPLIT_FRACTION = 0.1
+
 
 # logic waveforms
 
@@ -110,19 +116,31 @@ def deck(position, x_lsb, header, netlist, pdk_root, root):
     lines += [
         ".control",
         "set num_threads=1",
-        "save comp top_p top_n",
+        f"save comp top_p top_n {CLOCK} {OUTP} {OUTN}",
         f"let read = {edge}*tclk - 5n",
         f"let before = ({edge} - 0.5)*tclk - 1n",
         "let stop = read + 1n",
         "tran 2n $&stop 0 20n",
         "let decision = -1",
         "let top_difference = 10",
+        "let kick_area = 10",
         "meas tran decision find v(comp) at=$&read",
         "let decision = decision / supply",
         "let difference = v(top_p) - v(top_n)",
         "meas tran top_difference find difference at=$&before",
+        "",
+        "* kick area, from the comparator's clock edge until its outputs part",
+        "let half = supply / 2",
+        f"let parted = {SPLIT_FRACTION:g} * supply",
+        f"let split = abs(v({OUTP}) - v({OUTN}))",
+        "let kick = difference - top_difference",
+        f"meas tran edge_time when v({CLOCK})=$&half rise=1 from=$&before",
+        "meas tran split_time when split=$&parted rise=1 from=$&edge_time",
+        "meas tran kick_area integ kick from=$&edge_time to=$&split_time",
+        "let kick_area = kick_area * 1e12",
         'echo "decision = $&decision"',
         'echo "top_difference = $&top_difference"',
+        'echo "kick_area = $&kick_area"',
         f'echo `sh "{root}/benches/cputime.sh"`',
         ".endc",
         ".end",
@@ -132,10 +150,10 @@ def deck(position, x_lsb, header, netlist, pdk_root, root):
 
 
 def decision(log):
-    """Whether comp was high, so that the input lay below the threshold, and the top-plate
-    difference just before the decision's clock edge."""
+    """Whether comp was high, so that the input lay below the threshold, the top-plate
+    difference just before the decision's clock edge, and the kick area in mV ns."""
     values = read_values(log)
-    for name in ("decision", "top_difference"):
+    for name in ("decision", "top_difference", "kick_area"):
         if name not in values:
             raise RunLogError(f"{name} missing from a position run")
     level = values["decision"]
@@ -144,7 +162,10 @@ def decision(log):
     difference = values["top_difference"]
     if not abs(difference) < 1:
         raise RunLogError(f"top_difference = {difference} is not a measured plate difference")
-    return level > 0.5, difference
+    area = values["kick_area"]
+    if not abs(area) < 1000:
+        raise RunLogError(f"kick_area = {area} is not a measured kick area")
+    return level > 0.5, difference, area
 
 
 class Search:
@@ -156,6 +177,7 @@ class Search:
         self.centre = centre
         self.dropped = {}
         self.difference = {}
+        self.area = {}
         self.pending = [centre]
 
     @property
@@ -173,9 +195,10 @@ class Search:
                               f"(dropped at {low:.4f} LSB, kept at {high:.4f} LSB)")
         return low, high
 
-    def take(self, x, drop, difference):
+    def take(self, x, drop, difference, area):
         self.dropped[x] = drop
         self.difference[x] = difference
+        self.area[x] = area
         found = self.bracket()
         if found is None:
             step = STEPS_LSB[len(self.dropped) - 1] if len(self.dropped) <= len(STEPS_LSB) else None
@@ -198,6 +221,12 @@ class Search:
         """The comparator's threshold as a top-plate difference, between the bracket's ends."""
         low, high = self.bracket()
         return (self.difference[low] + self.difference[high]) / 2
+
+    @property
+    def kick_area(self):
+        """The kick area in mV ns, between the bracket's ends."""
+        low, high = self.bracket()
+        return (self.area[low] + self.area[high]) / 2
 
 
 def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITIONS):
@@ -222,4 +251,5 @@ def measure(folder, header, netlist, pdk_root, root, centres, positions=POSITION
         round_index += 1
     flips = {search.position.name: search.flip for search in searches}
     thresholds = {search.position.name: search.threshold_v for search in searches}
-    return flips, thresholds, sum(search.runs for search in searches)
+    areas = {search.position.name: search.kick_area for search in searches}
+    return flips, thresholds, areas, sum(search.runs for search in searches)

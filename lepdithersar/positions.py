@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 MID_CODE = 512
 TOP_CODE = 1023
 FULL_SCALE_STEP_V = 1.19
@@ -66,3 +68,34 @@ POSITIONS = (
 )
 
 BY_NAME = {position.name: position for position in POSITIONS}
+
+
+# bits 6 to 1 are all set or all clear at every trial code of the positions, so one term stands
+# for them, and bit 0 sits behind the bridge with a weight too small to fit
+FITTED_BITS = (9, 8, 7, 6)
+
+
+def bit_signs(code):
+    """+1 where the p side of a bit is pulled up at this trial code, -1 where it is down."""
+    return [1.0 if (code >> bit) & 1 else -1.0 for bit in FITTED_BITS]
+
+
+def fitted_terms(thresholds):
+    """The form threshold = c + sum of w_b s_b(D) fitted to the positions' thresholds.
+
+    thresholds: position name to threshold, in any unit, for every position. Returns c and
+    w_9, w_8, w_7 and w_6 (bits 6 and below together) in that unit, and the largest residual.
+    """
+    names = [position.name for position in POSITIONS]
+    missing = [name for name in names if name not in thresholds]
+    if missing:
+        raise ValueError(f"no threshold for {', '.join(missing)}")
+    rows = np.array([[1.0] + bit_signs(BY_NAME[name].trial) for name in names])
+    values = np.array([float(thresholds[name]) for name in names])
+    terms, _, rank, _ = np.linalg.lstsq(rows, values, rcond=None)
+    if rank < rows.shape[1]:
+        raise ValueError("the positions' trial codes do not fix every term")
+    fitted = {"c": terms[0]}
+    fitted.update({f"w_{bit}": weight for bit, weight in zip(FITTED_BITS, terms[1:])})
+    fitted["residual"] = float(np.abs(rows @ terms - values).max())
+    return fitted

@@ -37,6 +37,7 @@ SETTINGS = {
     "xtrtol7_chgtol3e16": PRESENT + " xtrtol=7 chgtol=3e-16",
     "xtrtol7_chgtol1e15": PRESENT + " xtrtol=7 chgtol=1e-15",
     "bypass": PRESENT + " bypass=1",
+    "reltol1e4": "klu reltol=1e-4 vntol=1e-7 abstol=1e-13",
 }
 
 # the outputs of each bench that hold a code

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lepdithersar import model, model_bench, position_runs
+from lepdithersar import model, model_bench, position_runs, positions
 from lepdithersar.position_runs import RESOLUTION_LSB, Search
 from lepdithersar.positions import BY_NAME, POSITIONS, sar_codes
 from lepdithersar.runlog import RunLogError
@@ -190,6 +190,8 @@ def test_deck_input_and_read():
     assert "vb8 b8_in 0 pwl(0 {0*vdd} {5*tclk+0.6n} {0*vdd} {5*tclk+0.6n+0.2n} {1*vdd})" in lines
     assert 'echo "decision = $&decision"' in lines
     assert 'echo "top_difference = $&top_difference"' in lines
+    assert "meas tran kick_area integ kick from=$&edge_time to=$&split_time" in lines
+    assert 'echo "kick_area = $&kick_area"' in lines
     assert f'echo `sh "{ROOT}/benches/cputime.sh"`' in lines
     assert text.count("cputime.sh") == 1
     for name in ("clock.spice", "positions.spice"):
@@ -204,22 +206,25 @@ def test_deck_steps_the_input_after_the_previous_frame():
 
 # run logs
 
-def run_log(level, difference):
-    return f"decision = {level:.9g}\ntop_difference = {difference:.9g}\n"
+def run_log(level, difference, area=0.25):
+    return f"decision = {level:.9g}\ntop_difference = {difference:.9g}\nkick_area = {area:.9g}\n"
 
 
 def test_decision_levels():
-    assert position_runs.decision(run_log(1.0, 1.5e-4)) == (True, pytest.approx(1.5e-4))
-    assert position_runs.decision(run_log(0.0, -2.5e-4)) == (False, pytest.approx(-2.5e-4))
+    assert position_runs.decision(run_log(1.0, 1.5e-4, -0.5)) == (True, pytest.approx(1.5e-4), -0.5)
+    assert position_runs.decision(run_log(0.0, -2.5e-4)) == (False, pytest.approx(-2.5e-4), 0.25)
 
 
 @pytest.mark.parametrize("log", [
-    "top_difference = 1e-4\n",
-    "decision = 1\n",
-    "decision = 1\ntop_difference = x\n",
-    "decision = 0.5\ntop_difference = 1e-4\n",
+    "top_difference = 1e-4\nkick_area = 0\n",
+    "decision = 1\nkick_area = 0\n",
+    "decision = 1\ntop_difference = x\nkick_area = 0\n",
+    "decision = 0.5\ntop_difference = 1e-4\nkick_area = 0\n",
+    "decision = 1\ntop_difference = 1e-4\n",
+    "decision = 1\ntop_difference = 1e-4\nkick_area = 1e+13\n",
     "",
-], ids=["no_decision", "no_difference", "garbled_difference", "no_level", "empty"])
+], ids=["no_decision", "no_difference", "garbled_difference", "no_level", "no_area",
+        "unmeasured_area", "empty"])
 def test_missing_or_garbled_log_fails(log):
     with pytest.raises(RunLogError):
         position_runs.decision(log)
@@ -233,14 +238,14 @@ def test_unmeasured_decision_fails():
 
 def test_nan_difference_fails():
     with pytest.raises(RunLogError):
-        position_runs.decision("decision = 1\ntop_difference = nan\n")
+        position_runs.decision("decision = 1\ntop_difference = nan\nkick_area = 0\n")
 
 
 # search
 
-def comparator(flip, difference=lambda x: 1e-3 * x):
-    """Drops the bit below flip; the top difference as given."""
-    return lambda x: (x < flip, difference(x))
+def comparator(flip, difference=lambda x: 1e-3 * x, area=lambda x: 0.1 * x):
+    """Drops the bit below flip; the top difference and kick area as given."""
+    return lambda x: (x < flip, difference(x), area(x))
 
 
 def searched(centre, respond):
@@ -283,15 +288,16 @@ def test_flip_within_the_largest_step(offset):
 
 def test_drop_above_a_keep_fails():
     search = Search(BY_NAME["last_kept"], 0.0)
-    search.take(0.0, False, 0.0)
+    search.take(0.0, False, 0.0, 0.0)
     with pytest.raises(RunLogError):
-        search.take(0.1, True, 0.0)
+        search.take(0.1, True, 0.0, 0.0)
 
 
 def test_threshold_is_the_mean_at_the_bracket_ends():
     search = searched(0.0, comparator(FLIP_OFFSET, lambda x: 1e-3 * x * x))
     assert search.bracket() == (0.3125, 0.3203125)
     assert search.threshold_v == pytest.approx(1e-3 * (0.3125 ** 2 + 0.3203125 ** 2) / 2, rel=1e-12)
+    assert search.kick_area == pytest.approx(0.1 * (0.3125 + 0.3203125) / 2, rel=1e-12)
 
 
 # measure
@@ -316,16 +322,17 @@ def test_measure_all_positions(monkeypatch, tmp_path):
             assert text.startswith(f"lepdithersar position run, {name}\n")
             input_pwl = re.search(r"^vdiff vd_src 0 pwl\((.*)\)$", text, re.M).group(1)
             x = float(input_pwl.split()[-1]) / model.LSB_V
-            logs[key] = run_log(float(x < true_flips[name]), difference(name, x))
+            logs[key] = run_log(float(x < true_flips[name]), difference(name, x), -bases[name])
         return logs
 
     monkeypatch.setattr(position_runs.spice, "run", run_decks)
-    flips, thresholds, runs = position_runs.measure(tmp_path, "header.spice", "netlist.spice",
-                                                    "/kit", ROOT, centres)
-    assert set(flips) == set(thresholds) == set(centres)
+    flips, thresholds, areas, runs = position_runs.measure(tmp_path, "header.spice",
+                                                           "netlist.spice", "/kit", ROOT, centres)
+    assert set(flips) == set(thresholds) == set(areas) == set(centres)
     for name in centres:
         assert abs(flips[name] - true_flips[name]) <= RESOLUTION_LSB / 2, name
         assert thresholds[name] == pytest.approx(difference(name, flips[name]), abs=1e-9), name
+        assert areas[name] == pytest.approx(-bases[name], rel=1e-6), name
     assert runs == 5 * 11 + 4 * 4 == sum(rounds)
     assert len(rounds) == 11
 
@@ -366,3 +373,37 @@ def test_limit_offsets_span_the_spread_limit():
     assert set(offsets) == {1 / 32, -1 / 32}
     assert max(offsets) - min(offsets) == model_bench.SPREAD_LIMIT_LSB == 1 / 16
     assert replace(IDEAL, offsets=offsets).offsets == offsets
+
+
+# fitted terms
+
+def test_fitted_terms_recover_the_bit_weights():
+    weights = {9: 0.040, 8: 0.034, 7: 0.056, 6: 0.038}
+    thresholds = {position.name: 0.01 + sum(weights[bit] * sign for bit, sign in
+                                            zip(positions.FITTED_BITS, positions.bit_signs(position.trial)))
+                  for position in POSITIONS}
+    fitted = positions.fitted_terms(thresholds)
+    assert fitted["c"] == pytest.approx(0.01)
+    for bit, weight in weights.items():
+        assert fitted[f"w_{bit}"] == pytest.approx(weight)
+    assert fitted["residual"] < 1e-12
+
+
+def test_fitted_terms_show_the_misfit():
+    thresholds = {name: 0.0 for name in model.POSITION_NAMES}
+    thresholds["first_after_high"] = 0.02
+    assert positions.fitted_terms(thresholds)["residual"] > 0.005
+
+
+def test_fitted_terms_need_every_position():
+    thresholds = {name: 0.0 for name in model.POSITION_NAMES[1:]}
+    with pytest.raises(ValueError):
+        positions.fitted_terms(thresholds)
+
+
+def test_kick_figures_name_the_carry_decisions():
+    areas = {name: float(index) for index, name in enumerate(model.POSITION_NAMES)}
+    figures = model_bench.kick_figures(areas)
+    assert figures["kick_area_511_mv_ns"] == areas["last_kept"]
+    assert figures["kick_area_512_mv_ns"] == areas["first_dither"]
+    assert figures["kick_area_split_mv_ns"] == areas["last_kept"] - areas["first_dither"]

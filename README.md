@@ -24,8 +24,8 @@ The analog blocks are hand-written SPICE on the kit's devices, the conversion lo
 | sampler | cells/sampler.spice | bootstrapped NMOS switch, one per side, six switches on one boosted gate |
 | nonoverlap | cells/nonoverlap.spice | reset, sample and driver-enable phases in order, comparator clock |
 | dac | cells/dac.spice (written by cells/dac.py), drawn by layout/dac.py | split array of 3 um cap_mim_m3_1 units, bridge, dither weights, bottom-plate drivers, top and lsb resets |
-| dac_logic | cells/dac.spice (written by cells/dac.py) | pre-driver gates of the DAC drivers, schematic |
-| comparator | cells/comparator.spice | StrongARM latch with an SR latch |
+| dac_logic | cells/dac.spice (written by cells/dac.py) | pre-driver gates of the DAC drivers, schematic; the pull-down gates of bits 9 to 4 run from vref |
+| comparator | cells/comparator.spice | StrongARM latch with a tail pull-down in reset and kick cancellers on its inputs, and an SR latch |
 | sar_logic | rtl/sar_logic.sv | 14-clock frames, SAR register, four-pass dither search, output register |
 | top | cells/lepdithersar.spice | the logic in d_cosim, the kit buffers and the analog core lepdithersar_core (the four blocks and their wiring); the testbench includes the leaf cells |
 
@@ -116,14 +116,21 @@ It starts with one clock of hold, so that the sampler's bootstrap capacitor char
 The search starts at the flip that the model predicts from its weights and comparator-alone threshold, steps out until the decision changes and bisects to 1/128 LSB.
 The runs use KLU at reltol 5e-6, vntol 1e-8 and abstol 1e-14, because at the converter's reltol 5e-5 a decision within about 1 LSB of its threshold is decided by the solver (doc/failures.rst).
 The model bench prints each position's comparator threshold (the top-plate difference at its flip, referred to the input) and their spread, threshold_spread_lsb, and the model adds each position's offset to the comparator-alone threshold of the decisions that it stands for.
+The thresholds are fitted to c + sum of w_b s_b(D), where D is the position's trial code and s_b is +1 where the p-side plate of bit b is pulled up and -1 where it is pulled down, and the bench prints w_9, w_8, w_7 and w_6 (bits 6 to 1 are set or clear together at every trial code) with the largest residual.
+Each run also integrates the top-plate difference, less its value before the comparator's clock edge, from that edge until the StrongARM outputs part by a tenth of the supply.
+That kick area is printed for every position in mV ns, and for the decisions that resolve 511 (last_kept) and 512 (first_dither) in extended mode, with their difference.
 Decisions 4 to 9 lie on a line in log2 of the DAC step between decisions 3 and 10 of the same direction (model.decision_offset).
-The position runs cost more than the rest of the model bench together, so they run once a corner on nominal devices, and a mismatch sample takes offsets of half the threshold_spread limit either way instead.
+The position runs cost more than the rest of the model bench together, so they run once a corner on nominal devices.
+A mismatch sample does not measure its position offsets but assumes them at the threshold_spread limit, half of it either way, and takes each figure at its worst over the sign patterns.
+The first decision of the first pass, the first decision of a dither pass, the decisions after a kept bit and those after a cleared bit each sit at +1/32 or -1/32 LSB, and the 14 patterns that do not give all four the same sign are each run through the model (model_bench.limit_patterns).
+A sample prints the lowest SNDR and ENOB and the highest DNL and INL of the 14, and its other figures from the pattern with the first pass and the kept bits high.
 
 model_agreement (`python3 -m lepdithersar.agreement`) runs the converter at the eight dc_codes inputs beside the same two block runs and prints the largest difference of the codes.
 It also prints residue_agreement_lsb: the top-plate difference after the last decision, referred to the input with the DAC run's base and gain, against the model's held input less its DAC level at the decided code.
 That figure checks the held input and the bit weights; a threshold shows only when a code flips, so the positions are checked instead by tests/test_agreement.py, in which the model with the positions measured before the comparator mend reads the recorded codes at the mid-scale carry.
 `make records` runs the model at each corner and writes doc/records.rst with the full DNL and INL of 1023 transitions, the extended transfer of 8184 transitions, both spectra and their plots.
-doc/records.rst and its plots were written before the position runs and the comparator's longer integration, and have not been run again.
+doc/records.rst and its plots were written by `make records` on the design of this commit (2026-12-25), with each corner's position offsets measured.
+At ff_hot the model misses 160 extended codes, because its position offsets spread 0.148 LSB there while the comparator thresholds of the same runs spread 0.032 LSB (doc/failures.rst, Open).
 
 ## Logic and flow
 
@@ -180,8 +187,10 @@ The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator in
 
 Studies run outside CI and are recorded with their commands.
 doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (4.52 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`).
-Both were run on the comparator before its longer integration and on the DAC before its met2 sheet, and have not been run again.
-A third, studies/fixture_settings.py, runs converter benches with other solver settings of the converter fixture, each in a copy of the tree, and prints their codes against a reference and their CPU; its runs are recorded in doc/failures.rst.
+Both were run on earlier cells, the comparator before its longer integration and the DAC before its met2 sheet, and have not been run again.
+studies/kick_charge.toml runs studies/kick_charge.sp, the charge that the comparator draws from ideal inputs between its clock edge and the parting of its outputs, at three common modes and after balanced and full-scale decisions (`signoff sim studies/kick_charge.toml kick_charge --corner tt`).
+`signoff sim signoff/dac.toml driver_resistance --corner tt` prints the on-resistance of the pull-up and pull-down of bits 9 to 4 at both supply ends, on the extracted DAC with its own pre-drivers.
+studies/fixture_settings.py runs converter benches with other solver settings of the converter fixture, each in a copy of the tree, and prints their codes against a reference and their CPU; its runs are recorded in doc/failures.rst.
 
 ## Simulation time
 
@@ -217,13 +226,13 @@ A command bench counts as one run of its corner; the position runs are counted o
 The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,654 s and the position runs 2,181 s, 88 % of the whole between them.
 The run as a whole stayed well inside CI's 120 minutes on two cores, but its 9,302 s of CPU are over the 7,200 s that CI aims at, so ci:cpu_seconds stays in signoff/pending.
 The rest of it was not found in the configuration: the three planted faults rerun one dither_weights run, two model samples and the logic bench, the frame that a converter run discards is its first conversion from reset, kept so that every input is converted as in use, and the one repeated run, model_agreement's converter run at the dc_codes inputs, cannot be shared, since the sign-off runs each bench in its own folder and the locked rows dc_linearity and model_agreement each name a figure of their own bench.
-The rest waits on the solver tolerance, which the position runs and the converter fixture need because a decision close to its threshold is decided by the clock-edge kick, and which can be loosened only once the kick is cured at its source.
+The kick is cured, but a looser converter fixture still moves codes at the carry (below), so the solver tolerance gives no CPU back.
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
-They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference.
+They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference before the kick's cure and none at either corner after it.
 ngspice holds trtol at 1 in every deck with the d_cosim logic, and `.options xtrtol=7` took 40 % less CPU but read 13 and 14 inputs off, since trtol also scales the charge tolerance of the floating top plates.
 With chgtol=1e-16 beside it every code came back, at 1.6 times the CPU, so the fixture keeps its settings.
-reltol 1e-4 is not usable: side by side at tt, extended_carry read its codes out of order there (doc/failures.rst).
+reltol 1e-4 is not usable: side by side, extended_carry read 10 of its 16 inputs off the reference at tt and at ff_hot on the cured design, with a code five inputs wide at tt and codes out of order at ff_hot (doc/failures.rst).
 dc_codes, supply_ripple and extended_step stop one clock after their last code is registered instead of half a frame later, and side by side at tt they read the same codes, residues and lsb range as before.
 The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5; reltol 5e-7 moved no threshold by more than 2e-5 LSB at 1.7 times the CPU.
 The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt.
