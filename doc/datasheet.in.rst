@@ -121,6 +121,11 @@ The logic supply vddd is not included.
 
 {power}
 
+The Walden figure of merit P / (2^ENOB fs) takes the analog power above and the model's ENOB at tt on nominal devices.
+The power bench runs native mode, and an extended sample, four frames at the same clock, is taken at the same power without a run of its own.
+
+{walden}
+
 Area
 ----
 

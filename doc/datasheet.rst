@@ -82,7 +82,7 @@ After reset the first done comes at the end of the first complete output sample.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of .ci/run in a clean clone of commit d43abd7 restricted to two cores (taskset -c 0,1 with the rest of the machine idle; signoff run signoff/lepdithersar.toml with two jobs, 4762 s for the whole of .ci/run), on 2026-12-25.
+Every figure below comes from one run of .ci/run in a clean clone of commit 53a8bb1 restricted to two cores (taskset -c 0,1, with no other simulation on those cores; signoff run signoff/lepdithersar.toml with two jobs, 4942 s for the whole of .ci/run), on 2026-12-25.
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
 The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
@@ -111,26 +111,26 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - dither_half
      - dither_weights.half_ratio
      - extracted DAC, other blocks schematic
-     - 1.002
-     - ff_hot sample 1, worst of 24
+     - 0.9993
+     - ss_cold sample 1, worst of 24
      - 0.65 to 1.35
-     - 0.348
+     - 0.349
      - met
    * - dither_quarter
      - dither_weights.quarter_ratio
      - extracted DAC, other blocks schematic
-     - 0.9985
-     - ff_hot sample 5, worst of 24
+     - 0.9986
+     - ff_hot sample 8, worst of 24
      - 0.65 to 1.35
      - 0.349
      - met
    * - dither_eighth
      - dither_weights.eighth_ratio
      - extracted DAC, other blocks schematic
-     - 1.003
-     - ff_hot sample 6, worst of 24
+     - 1.001
+     - ff_hot sample 2, worst of 24
      - 0.65 to 1.35
-     - 0.347
+     - 0.349
      - met
    * - extended_step
      - extended_step.code_step
@@ -143,18 +143,18 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - supply_ripple
      - supply_ripple.mean_shift_lsb
      - extracted DAC, other blocks schematic
-     - 0.125
-     - ff_hot, worst of 3
+     - 0
+     - tt, worst of 3
      - at most 0.5 LSB
-     - 0.375
+     - 0.5
      - met
    * - analog_power
      - power.analog_power_uw
      - extracted DAC, other blocks schematic
-     - 3.372
+     - 2.45
      - tt
      - at most 8 uW
-     - 4.63
+     - 5.55
      - met
    * - function_typical
      - extended_step.mode_agreement_lsb
@@ -175,10 +175,10 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - model_sndr
      - model.native_sndr_db
      - model, block runs on the extracted DAC
-     - 60.59
-     - ss_cold sample 10, worst of 10
+     - 60.56
+     - ss_cold sample 3, worst of 10
      - at least 57 dB
-     - 3.59
+     - 3.56
      - met
    * - model_agreement
      - model_agreement.agreement_lsb
@@ -231,66 +231,66 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - extended_enob
      - model.extended_enob
      - model, block runs on the extracted DAC
-     - 11.4
+     - 11.3
      - ff_hot, worst of 3
      - at least 11.5 bit
-     - -0.0965
+     - -0.199
      - missed (stretch)
    * - comparator_noise
      - comparator_noise.input_noise_uv
      - schematic
-     - 92.48
+     - 135.1
      - ff_hot, worst of 3
      - at most 150 uV
-     - 57.5
+     - 14.9
      - met (stretch)
    * - carry_fewest
      - extended_carry.fewest_inputs
      - extracted DAC, other blocks schematic
-     - 1
+     - 2
      - tt
      - at least 1 inputs
-     - 0
+     - 1
      - met
    * - carry_most
      - extended_carry.most_inputs
      - extracted DAC, other blocks schematic
-     - 3
+     - 2
      - tt
      - at most 3 inputs
-     - 0
+     - 1
      - met
    * - plate_peak
      - plate_voltages.max_v
      - extracted DAC, other blocks schematic
-     - 1.866
+     - 1.863
      - ff_hot, worst of 3
      - at most 1.98 V
-     - 0.114
+     - 0.117
      - met
    * - plate_low
      - plate_voltages.min_v
      - extracted DAC, other blocks schematic
-     - -0.1583
+     - -0.1113
      - ff_hot, worst of 3
      - at least -0.3 V
-     - 0.142
+     - 0.189
      - met
    * - plate_above_supply
      - plate_voltages.above_supply_v
      - extracted DAC, other blocks schematic
-     - 0.07745
+     - 0.1558
      - ss_cold, worst of 3
      - at most 0.3 V
-     - 0.223
+     - 0.144
      - met
    * - plate_above_low_supply
      - plate_voltages.above_supply_v
      - extracted DAC, other blocks schematic
-     - 0.01287
+     - 0.06592
      - ff_hot vdd=1.62
      - at most 0.3 V
-     - 0.287
+     - 0.234
      - met
    * - input_range
      - dc_codes.full_scale_v
@@ -303,7 +303,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - lsb_node_low
      - dc_codes.lsb_min_v
      - extracted DAC, other blocks schematic
-     - -0.064
+     - -0.06398
      - ss_cold, worst of 3
      - at least -0.1 V
      - 0.036
@@ -311,42 +311,58 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - lsb_node_high
      - dc_codes.lsb_max_v
      - extracted DAC, other blocks schematic
-     - 1.22
-     - ss_cold, worst of 3
+     - 1.218
+     - tt, worst of 3
      - at most 1.3 V
-     - 0.0803
+     - 0.0821
      - met
    * - lsb_section_weight
      - dither_weights.lsb_section_ratio
      - extracted DAC, other blocks schematic
-     - 0.9942
+     - 0.9941
      - ff_hot, worst of 3
      - 0.99 to 1.01
-     - 0.00423
+     - 0.00415
      - met
    * - dac_settling
      - dither_weights.settle_ns
      - extracted DAC, other blocks schematic
-     - 41.3
+     - 35.6
      - ss_cold, worst of 3
      - at most 300 ns
-     - 259
+     - 264
      - met
    * - comparator_decision
      - comparator_delay.decision_ns
      - schematic
-     - 46.42
+     - 17.5
      - ss_cold, worst of 3
      - at most 50 ns
-     - 3.58
+     - 32.5
+     - met
+   * - comparator_decision_budget
+     - comparator_delay.decision_ns
+     - schematic
+     - 17.5
+     - ss_cold, worst of 3
+     - at most 35 ns
+     - 17.5
+     - met
+   * - analog_power_budget
+     - power.analog_power_uw
+     - extracted DAC, other blocks schematic
+     - 2.45
+     - tt
+     - at most 2.5 uW
+     - 0.0505
      - met
    * - comparator_input_cap
      - comparator_delay.input_cap_ff
      - schematic
-     - 27.94
+     - 20.73
      - ff_hot, worst of 3
      - at most 30 fF
-     - 2.06
+     - 9.27
      - met
    * - sampler_resistance
      - sampler_switch.ron_max_ohm
@@ -391,18 +407,18 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - lsb_hold_drift
      - dither_weights.hold_drift_lsb
      - extracted DAC, other blocks schematic
-     - 0.01165
-     - ff_hot vdd=1.98, worst of 2
+     - 0.02051
+     - ff_hot vdd=1.62, worst of 2
      - at most 0.0625 LSB
-     - 0.0508
+     - 0.042
      - met
    * - track_leak
      - track_leak.error_mv
      - extracted DAC, other blocks schematic
-     - 0.03785
+     - 0.0664
      - ff_hot vdd=1.62
      - at most 0.3 mV
-     - 0.262
+     - 0.234
      - met
    * - lsb_coupling
      - dac_coupling.lsb_to_top_ff
@@ -423,26 +439,26 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - threshold_spread
      - model.threshold_spread_lsb
      - model, block runs on the extracted DAC
-     - 0.07206
+     - 0.03156
      - ff_hot, worst of 3
      - at most 0.0625 LSB
-     - -0.00956
-     - missed
+     - 0.0309
+     - met
    * - residue_agreement
      - model_agreement.residue_agreement_lsb
      - extracted DAC, other blocks schematic
-     - 0.06421
+     - 0.1131
      - ff_hot, worst of 3
      - at most 0.15 LSB
-     - 0.0858
+     - 0.0369
      - met
    * - model_sndr_two_samples
      - model.native_sndr_db
      - model, block runs on the extracted DAC
-     - 60.64
-     - ss_cold sample 1, worst of 2
+     - 60.6
+     - ss_cold sample 2, worst of 2
      - at least 57 dB
-     - 3.64
+     - 3.6
      - met
 
 sampler_stress, a row of the project, is the one row missed.
@@ -454,7 +470,7 @@ Capacitor mismatch
 
 The mismatch of the model rows is the kit's own draw of cap_mim_m3_1 in the continuous models that the sign-off simulates, 0.47 % um (0.16 % for the 3 um unit).
 The older card under libs.ref gives 2.8 % um (0.93 % for the unit).
-As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 55.1 dB at ss_cold_sample_8 (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.7 dB with the sign-off's models.
+As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 54.8 dB at tt (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.6 dB with the sign-off's models.
 
 Linearity and spectra
 ---------------------
@@ -480,17 +496,36 @@ The logic supply vddd is not included.
      - Power (uW)
      - From
    * - DAC reference charge
-     - 0.90
+     - 0.93
      - power, vref
    * - comparator and SR latch
-     - 1.98
-     - comparator_delay, energy_pj = 1.98 times 10 decisions
+     - 1.05
+     - comparator_delay, energy_pj = 1.05 times 10 decisions
    * - phase generator, samplers, DAC drivers and leakage
-     - 0.50
+     - 0.47
      - power, vdda, less the comparator
    * - total analog
-     - 3.37
+     - 2.45
      - power, analog_power_uw
+
+The Walden figure of merit P / (2^ENOB fs) takes the analog power above and the model's ENOB at tt on nominal devices.
+The power bench runs native mode, and an extended sample, four frames at the same clock, is taken at the same power without a run of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - ENOB (bit)
+     - Rate (kS/s)
+     - Figure of merit (fJ per step)
+   * - native
+     - 9.77
+     - 100
+     - 28.0
+   * - extended
+     - 11.86
+     - 25
+     - 26.4
 
 Area
 ----
@@ -511,13 +546,13 @@ Area
      - 142
      - estimated from the schematic
    * - comparator
-     - 1,284
+     - 813
      - estimated from the schematic
    * - sar_logic
      - 6,780
      - die of the routed flow
    * - total
-     - 30,164
+     - 29,694
      -
 
 The blocks that are not drawn are estimated from their schematics, each MOS device as (w + 1 um) x (l + 1 um) and each capacitor as (w + 1.5 um) x (l + 1.5 um), times three for wiring and spacing.

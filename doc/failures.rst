@@ -357,9 +357,10 @@ Model position offsets wider than the comparator thresholds at ff_hot
    `make records` on the cured design put the model's position offsets 0.055, 0.063 and 0.148 LSB apart at tt, ss_cold and ff_hot, while the comparator thresholds of the same position runs spread 0.012, 0.009 and 0.032 LSB.
    An offset is the trial level from the model's weights less the flip, so it also holds the DAC's level at the trial code against the sum of weights that the block run measures one bit at a time at code 512.
    At ff_hot the positions with bit 9 clear (trial codes 511, 384 and 256) read 0.08 to 0.14 LSB lower than the others.
-   The model then misses 160 extended codes at ff_hot (extended DNL -1.00 to +1.10 LSB13, extended ENOB 11.30 bits), and the model bench of the design before the cure read offsets 0.141 LSB apart and extended DNL 1.26 LSB13 there.
-   extended_carry at ff_hot at ten times tighter tolerance reads one to three inputs in every code across the mid-scale carry, so the converter runs do not show a 0.13 LSB error at code 511.
-   The cause is not found yet.
+   The model bench of the design before the cure read offsets 0.141 LSB apart and extended DNL 1.26 LSB13 there.
+   At extended_carry's sixteen inputs the model with these offsets reads exactly the codes of the reference converter run at each corner (at ff_hot 4092 4093 4093 4094 4094 4095 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099), so at the mid-scale carry it agrees with the transistors.
+   It misses 160 extended codes at ff_hot (extended DNL -1.00 to +1.10 LSB13, extended ENOB 11.30 bits), at carries over the whole range (the first at 13-bit codes 31, 103, 159, 199 and 231), where decisions 4 to 9 take offsets that the model draws on a line between decisions 3 and 10 and that no converter run has checked.
+   Whether the transfer misses those codes, and why the DAC's level below code 512 differs from the sum of the weights, is not found yet.
 
 Sampler stress 2.022 V at ff_hot, attempt 1
    The 1 ns phase edges couple into small nodes that sit at a rail (the starved-inverter nodes by about 40 mV, the gate and bottom nodes by 17 mV to 23 mV).

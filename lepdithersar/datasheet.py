@@ -210,6 +210,37 @@ def power_table(run):
     return "\n".join(lines)
 
 
+def walden_fj(power_uw, enob, rate_hz):
+    """Walden figure of merit, P / (2^ENOB fs), in fJ per conversion step."""
+    return power_uw * 1e-6 / (2 ** enob * rate_hz) * 1e15
+
+
+def walden_table(run):
+    power = bench_values(run, "power")
+    model = bench_values(run, "model")
+    for name, found in (("analog_power_uw", power), ("native_enob", model), ("extended_enob", model)):
+        if name not in found:
+            raise DatasheetError(f"{name} missing from the run")
+    modes = (("native", "native_enob", SAMPLE_RATE_HZ), ("extended", "extended_enob", SAMPLE_RATE_HZ / 4))
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Mode",
+        "     - ENOB (bit)",
+        "     - Rate (kS/s)",
+        "     - Figure of merit (fJ per step)",
+    ]
+    for mode, name, rate in modes:
+        lines += [
+            f"   * - {mode}",
+            f"     - {model[name]:.2f}",
+            f"     - {rate / 1e3:g}",
+            f"     - {walden_fj(power['analog_power_uw'], model[name], rate):.1f}",
+        ]
+    return "\n".join(lines)
+
+
 MOS = re.compile(r"^x\S+\s.*sky130_fd_pr__(?:nfet|pfet)\S*\s.*\bw=([\d.]+)\s+l=([\d.]+)", re.M)
 CAP = re.compile(r"^x\S+\s.*sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", re.M)
 
@@ -288,6 +319,7 @@ def main(run, description, output=ROOT / "doc" / "datasheet.rst"):
     values = read_values_csv(run / "spec" / "values.csv")
     text = TEMPLATE.read_text()
     for key, content in (("figures", figure_table(rows, values, single_benches())), ("power", power_table(run)),
+                         ("walden", walden_table(run)),
                          ("area", area_table(run)), ("older_card", older_card_text(run)),
                          ("run", description)):
         marker = "{" + key + "}"

@@ -97,3 +97,16 @@ def test_area_estimate_of_one_device():
     assert datasheet.estimated_area_um2(text) == pytest.approx(expected)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.estimated_area_um2("* nothing here\n")
+
+
+def test_walden_figure_of_merit_by_hand():
+    # 2.45 uW over 2^10 steps at 100 kS/s
+    assert datasheet.walden_fj(2.45, 10, 100e3) == pytest.approx(23.93, abs=0.01)
+
+
+def test_walden_table_needs_its_figures(tmp_path):
+    for bench, text in (("power", "analog_power_uw = 2.45\n"), ("model", "native_enob = 9.8\n")):
+        (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
+        (tmp_path / "spec" / bench / "tt" / "run.log").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.walden_table(tmp_path)

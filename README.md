@@ -59,21 +59,21 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
 It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
-The figures below come from the same run, `.ci/run` in a clean clone of commit d43abd7 restricted to two cores (2026-12-25, 79.4 minutes; see Simulation time), and each of them read the same in the 8-core run of commit ec1ce4d before the decks were trimmed.
+The figures below come from the same run, `.ci/run` in a clean clone of commit 53a8bb1 restricted to two cores (2026-12-25, 82.4 minutes; see Simulation time).
 
 The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
-Every row is met at every corner but two, which stay in signoff/pending with their three attempts (doc/failures.rst): sampler_stress reads 2.011 V at ff_hot against 1.98 V, and threshold_spread 0.072 LSB at ff_hot against 0.0625 LSB.
+Every row is met at every corner but one, sampler_stress, which stays in signoff/pending with its three attempts (doc/failures.rst) and reads 2.011 V at ff_hot against 1.98 V.
 
-- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple moves the mean of the eight mid-scale codes by 0, 0 and 0.125 LSB at tt, ss_cold and ff_hot.
-- Extended mode at the mid-scale carry (extended_carry, tt): sixteen inputs 1/16 LSB apart read 4092 4093 4093 4093 4094 4095 4095 4095 4096 4096 4096 4097 4097 4098 4098 4099, one to three inputs in every code.
-- The comparator's threshold spreads over the nine decision positions by 0.053, 0.038 and 0.072 LSB at tt, ss_cold and ff_hot, and it decides a 20 uV input within 25.9 ns to 46.4 ns.
-- The dither weights read 0.998 to 1.003 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
-- Analog power at tt is 3.37 uW against 8 uW.
-- Model, 10 mismatch samples at ss_cold: native SNDR 60.59 to 60.76 dB against 57 dB; extended ENOB 11.40 to 12.11 bits over the three corners (stretch, 11.5 bits, missed at ff_hot).
-- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner, and the residue after the last decision within 0.048 to 0.064 LSB.
+- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple does not move the mean of the eight mid-scale codes at any corner.
+- Extended mode at the mid-scale carry (extended_carry, tt): sixteen inputs 1/16 LSB apart read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099, two inputs in every code.
+- The comparator's threshold spreads over the nine decision positions by 0.012, 0.009 and 0.032 LSB at tt, ss_cold and ff_hot, and it decides a 20 uV input within 9.3 ns to 17.5 ns.
+- The dither weights read 0.9986 to 1.0014 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
+- Analog power at tt is 2.45 uW against 8 uW and the project's 2.5 uW, of which the comparator takes 1.05 uW (1.05 pJ a decision), and the Walden figure of merit is 28.0 fJ per step in native mode and 26.4 fJ in extended mode from the model's ENOB at tt (doc/datasheet.rst).
+- Model, 10 mismatch samples at ss_cold: native SNDR 60.56 to 60.73 dB against 57 dB. Extended ENOB 11.30 to 11.97 bits over the three corners (stretch, 11.5 bits, missed at ff_hot).
+- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner, and the residue after the last decision within 0.056 to 0.113 LSB.
 - Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has 54.6 ns of setup slack and 0.145 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
 
-The raw offset is a fraction of an LSB: the model puts the 511 to 512 transition at +0.024 LSB at tt, +0.005 LSB from the comparator alone and the rest from the first decision's position.
+The raw offset is a fraction of an LSB: the model puts the 511 to 512 transition at +0.009 LSB at tt, +0.005 LSB from the comparator alone and the rest from the first decision's position.
 The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
 The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical (the quarter ratio at tt), a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr_two_samples (the first two samples of model_sndr), a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
 
@@ -130,7 +130,8 @@ It also prints residue_agreement_lsb: the top-plate difference after the last de
 That figure checks the held input and the bit weights; a threshold shows only when a code flips, so the positions are checked instead by tests/test_agreement.py, in which the model with the positions measured before the comparator mend reads the recorded codes at the mid-scale carry.
 `make records` runs the model at each corner and writes doc/records.rst with the full DNL and INL of 1023 transitions, the extended transfer of 8184 transitions, both spectra and their plots.
 doc/records.rst and its plots were written by `make records` on the design of this commit (2026-12-25), with each corner's position offsets measured.
-At ff_hot the model misses 160 extended codes, because its position offsets spread 0.148 LSB there while the comparator thresholds of the same runs spread 0.032 LSB (doc/failures.rst, Open).
+At ff_hot the model misses 160 extended codes at carries away from mid-scale, where decisions 4 to 9 take position offsets drawn on a line between decisions 3 and 10.
+Those offsets spread 0.148 LSB there against 0.032 LSB for the comparator thresholds, and no converter run has checked them (doc/failures.rst, Open).
 
 ## Logic and flow
 
@@ -198,33 +199,34 @@ Every ngspice run prints its own CPU time (benches/cputime.sh at the end of each
 `python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault, with the position runs on a line of their own, and .ci/run prints that table and its own CPU time at the end.
 
 .ci/run gives each sign-off as many jobs as `nproc` reports, and every command bench runs its decks one after another, so no more ngspice processes than cores run at once (the flow takes one core as well).
-A run takes more CPU when more processes share the machine: dc_codes at tt took 478 s inside the sign-off run of commit ec1ce4d with twelve jobs on 8 cores, 429 s beside six other simulations, and 204 s in the 2-core run below, with one other simulation beside it.
+A run takes more CPU when more processes share the machine: dc_codes at tt took 478 s inside the sign-off run of commit ec1ce4d with twelve jobs on 8 cores, 429 s beside six other simulations, and 204 s in a 2-core run of commit d43abd7, with one other simulation beside it.
 
-`.ci/run` in a clean clone of commit d43abd7 restricted to two cores (`taskset -c 0,1`, the rest of the machine idle, an empty HOME, 2026-12-25) exited 0 after 79.4 minutes (4,762 s) and 9,302 s of CPU (user and system time of .ci/run and its children: 9,179 s and 124 s).
-signoff/dac.toml gave SIGNOFF PASS, and signoff/lepdithersar.toml SIGNOFF OPEN with sampler_stress and threshold_spread in signoff/pending; its spec check took 4,485 s with two jobs.
-The sign-off was seen to start its benches in the order of their rows, the locked rows first, so extended_carry, whose four runs go one after another, has its rows first among the project rows; in this run it started 55 minutes in and ended 2 minutes after the last other bench.
+`.ci/run` in a clean clone of commit 53a8bb1 restricted to two cores (`taskset -c 0,1`, with no other simulation on those cores, an empty HOME, 2026-12-25) exited 0 after 82.4 minutes (4,942 s) and 9,600 s of CPU (user and system time of .ci/run and its children: 9,465 s and 135 s).
+signoff/dac.toml gave SIGNOFF PASS, and signoff/lepdithersar.toml SIGNOFF OPEN with sampler_stress in signoff/pending; its spec check took 4,676 s with two jobs.
+The sign-off was seen to start its benches in the order of their rows, the locked rows first, so extended_carry, whose four runs go one after another, has its rows first among the project rows; in this run it started 58 minutes in and ended 3 minutes after the last other bench.
 The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run, with its smallest lines merged):
 
 | Bench | Where | Runs | CPU (s) | Share |
 |---|---|---|---|---|
-| model position runs | 3 corners | 122 | 2,181 | 24.6 % |
-| supply_ripple (three runs a corner) | 3 corners | 3 | 1,816 | 20.5 % |
-| extended_carry (four runs) | tt | 1 | 1,415 | 16.0 % |
-| extended_step | 3 corners | 3 | 689 | 7.8 % |
-| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 667 | 7.5 % |
-| dc_codes | 3 corners | 3 | 600 | 6.8 % |
-| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 421 | 4.7 % |
-| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 377 | 4.3 % |
-| model (block runs and the model) | 3 corners, 10 samples | 13 | 324 | 3.7 % |
-| flow | | 1 | 93 | 1.0 % |
-| power | tt | 1 | 90 | 1.0 % |
-| comparator_delay, sampler_switch, nonoverlap_timing, track_leak, logic, comparator_noise, dac_coupling | | 15 | 120 | 1.4 % |
-| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 62 | 0.7 % |
-| all simulations | | | 8,854 | 100 % |
+| model position runs | 3 corners | 125 | 2,140 | 23.3 % |
+| supply_ripple (three runs a corner) | 3 corners | 3 | 1,836 | 20.0 % |
+| extended_carry (four runs) | tt | 1 | 1,387 | 15.1 % |
+| extended_step | 3 corners | 3 | 762 | 8.3 % |
+| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 732 | 8.0 % |
+| dc_codes | 3 corners | 3 | 713 | 7.8 % |
+| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 477 | 5.2 % |
+| model (block runs and the model) | 3 corners, 10 samples | 13 | 381 | 4.1 % |
+| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 355 | 3.9 % |
+| power | tt | 1 | 102 | 1.1 % |
+| flow | | 1 | 87 | 0.9 % |
+| comparator_delay, sampler_switch, nonoverlap_timing, track_leak, logic, comparator_noise, dac_coupling | | 15 | 137 | 1.5 % |
+| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 75 | 0.8 % |
+| all simulations | | | 9,184 | 100 % |
 
 A command bench counts as one run of its corner; the position runs are counted one by one and are left out of the model's line.
-The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,654 s and the position runs 2,181 s, 88 % of the whole between them.
-The run as a whole stayed well inside CI's 120 minutes on two cores, but its 9,302 s of CPU are over the 7,200 s that CI aims at, so ci:cpu_seconds stays in signoff/pending.
+The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,886 s and the position runs 2,140 s, 87 % of the whole between them.
+The model's line holds the worst of 14 sign patterns of the position offsets for each mismatch sample, about 2.5 s of the model a sample.
+The run as a whole stayed well inside CI's 120 minutes on two cores, but its 9,600 s of CPU are over the 7,200 s that CI aims at, so ci:cpu_seconds stays in signoff/pending.
 The rest of it was not found in the configuration: the three planted faults rerun one dither_weights run, two model samples and the logic bench, the frame that a converter run discards is its first conversion from reset, kept so that every input is converted as in use, and the one repeated run, model_agreement's converter run at the dc_codes inputs, cannot be shared, since the sign-off runs each bench in its own folder and the locked rows dc_linearity and model_agreement each name a figure of their own bench.
 The kick is cured, but a looser converter fixture still moves codes at the carry (below), so the solver tolerance gives no CPU back.
 
