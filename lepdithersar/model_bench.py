@@ -97,7 +97,13 @@ def kick_figures(areas):
     return figures
 
 
-def figures(converter, seed, folder=None):
+def write_parameters(converter, folder):
+    """The converter's parameters, for the longer records and the plots (make records)."""
+    parameters = {name: np.asarray(value).tolist() for name, value in asdict(converter).items()}
+    (folder / "converter.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def figures(converter, seed):
     native_levels = model.native_transitions(converter)
     extended_levels = model.extended_transitions(converter)
     native_dnl, native_inl = model.linearity(native_levels)
@@ -109,11 +115,6 @@ def figures(converter, seed, folder=None):
     extra = np.sqrt(model.OLDER_CARD_UNIT_SIGMA ** 2 - model.SIGNED_OFF_UNIT_SIGMA ** 2)
     older = [model.native_sndr(model.with_unit_spread(converter, extra, 1000 * seed + draw), seed)
              for draw in range(OLDER_CARD_DRAWS)]
-
-    # the parameters, for the longer records and the plots (make records)
-    if folder is not None:
-        parameters = {name: np.asarray(value).tolist() for name, value in asdict(converter).items()}
-        (folder / "converter.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return {
         "native_sndr_db": native_sndr,
         "extended_sndr_db": extended_sndr,
@@ -155,10 +156,12 @@ def main():
             extra = position_figures(converter, thresholds_v, blocks.volts_per_lsb(logs))
             extra.update(kick_figures(areas))
             extra["position_runs"] = runs
+            result = {**figures(converter, seed), **extra}
         else:
             converter = replace(converter, offsets=limit_offsets())
-            extra = worst_of_patterns(converter, lambda pattern: figures(pattern, seed))
-        return {**figures(converter, seed, folder), **extra}
+            result = worst_of_patterns(converter, lambda pattern: figures(pattern, seed))
+        write_parameters(converter, Path(folder))
+        return result
 
     return report("model", compute)
 

@@ -101,7 +101,7 @@ def test_every_worst_figure_is_a_bench_figure():
 # mismatch sample of the bench
 
 def test_mismatch_sample_prints_the_worst(monkeypatch, tmp_path, capsys):
-    def quick_figures(converter, seed, folder=None):
+    def quick_figures(converter, seed):
         named = dict(zip(model.POSITION_NAMES, converter.offsets))
         return {"extended_dnl_lsb13": named["first_dither"] - named["last_cleared"],
                 "native_sndr_db": 60 + named["second_up"],
