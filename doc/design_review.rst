@@ -157,12 +157,12 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - Matching by weaker pull-downs brings back the plate dips below vssa, and stronger pull-ups leak more into vref in track.
      - serious
      - The pull-ups are widened, and the pull-downs are widened as well so that their R at 1.2 V of gate drive is no higher than before at 1.62 V.
-     - plate_voltages and track_leak at every corner in the sign-off on the cured design.
+     - plate_voltages and track_leak in the clean-clone CI run of commit 53a8bb1 (schematic cells, extracted DAC): lowest plate -0.068 V to -0.111 V over the corners, and track_leak 0.066 mV at ff_hot and 1.62 V against 0.3 mV.
    * - 31
      - Compensating charge from the falling clock adds to the kick, and a capacitor or a half-size dummy large enough to cancel it exceeds the 2 fF left under the input capacitance row.
      - serious
      - A tail pull-down in reset takes the history out of the tail, and an lvt nfet on each input with source and drain on the rising clock hands back its channel charge as the pair forms its own; the input pair went from three fingers to two, which freed the room and shrank the charge.
-     - comparator_input_cap at every corner (20.5 fF to 20.7 fF) and threshold_spread in the sign-off.
+     - comparator_input_cap at every corner (20.5 fF to 20.7 fF, schematic) and threshold_spread (0.012, 0.009 and 0.032 LSB) in the clean-clone CI run of commit 53a8bb1.
    * - 32
      - The CPU steps of the plan do not reach 7,200 s, and a command bench that starts all its decks at once puts more ngspice processes than cores on the machine (two sign-off jobs on 2 cores could run seven), so every run takes more CPU and benches run past their time-outs.
      - serious
