@@ -8,18 +8,11 @@ from pathlib import Path
 
 import gdstk
 
+from kit import (CONTACT_ROW, Canvas, contact_row, gate_contact, read_subckt, snap,
+                 transistor, via_array)
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "dac.gds"
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-THRESHOLD_MARKERS = {"pfet_01v8_lvt": "lvtn", "pfet_01v8_hvt": "hvtp"}
 
 # array pitch: the 1.2 um bottom-plate spacing across x, and 1.34 um from a plate's
 # via tab to the capm of the unit below
@@ -38,74 +31,17 @@ CUT = TRACK_WIDTH / 2 + WIDE_SPACE
 RESET_OFFSET = 0.6
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
-CONTACT_ROW = 0.29
-GRID = 0.005
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
 
 
 def load_netlist():
     spec = importlib.util.spec_from_file_location("dac_generator", ROOT / "cells" / "dac.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
-    text = generator.dac()
-    body = text.split(".subckt dac ", 1)[1].split(".ends", 1)[0].replace("\n+", " ")
-    ports = set(body.splitlines()[0].split())
-    devices, caps = [], []
-    for line in body.splitlines()[1:]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        parameters = dict(word.split("=") for word in words if "=" in word)
-        if "cap_mim" in words[3]:
-            caps.append(dict(name=words[0], top=words[1], bottom=words[2],
-                             w=float(parameters["w"]), l=float(parameters["l"])))
-        else:
-            devices.append(dict(name=words[0], drain=words[1], gate=words[2], source=words[3],
-                                model=words[5].split("__")[-1], w=float(parameters["w"]),
-                                l=float(parameters["l"])))
-    return devices, caps, ports, generator.UNIT_SIDE
-
-
-class Canvas:
-    """Rectangles and labels in the top cell, mirrored about x = axis on the n side."""
-
-    def __init__(self, cell, axis=None):
-        self.cell = cell
-        self.axis = axis
-
-    def x(self, value):
-        return value if self.axis is None else 2 * self.axis - value
-
-    def rect(self, layer, x1, y1, x2, y2):
-        xa, xb = sorted((self.x(x1), self.x(x2)))
-        ya, yb = sorted((y1, y2))
-        layer_number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(xa), snap(ya)), (snap(xb), snap(yb)),
-                                      layer=layer_number, datatype=datatype))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        layer_number, texttype = LABELS[layer]
-        self.cell.add(gdstk.Label(text, (snap(self.x(x)), snap(y)), layer=layer_number,
-                                  texttype=texttype))
-
-    def place(self, cell, x, y, width):
-        left = x if self.axis is None else self.x(x + width)
-        self.cell.add(gdstk.Reference(cell, (snap(left), snap(y))))
+    ports, devices, caps, _ = read_subckt(generator.dac(), "dac")
+    return devices, caps, set(ports), generator.UNIT_SIDE
 
 
 # unit
-
-def via_array(side, size=0.2, space=0.2, inset=0.2):
-    count = int((side - 2 * inset + space) // (size + space))
-    start = math.floor((side - count * size - (count - 1) * space) / 2 / GRID + 1e-6) * GRID
-    return [round(start + k * (size + space), 4) for k in range(count)]
-
 
 def unit_cell(name, side, dummy):
     """One plate: capm on a met3 plate with a via tab below, vias up to a met4 island."""
@@ -313,49 +249,6 @@ class Rows:
         self.vdda = (self.ntap[0] - 0.1, self.ntap[1] + 0.1)
         self.nwell_high = self.ntap[1] + 0.25
         self.height = self.nwell_high
-
-
-def contact_row(canvas, x0, width, y):
-    """licons, li, mcons and a met1 strip along a source or drain row; returns the met1 span."""
-    count = max(1, int((width - 0.12 + 0.17) // 0.34))
-    start = x0 + (width - count * 0.17 - (count - 1) * 0.17) / 2
-    for k in range(count):
-        canvas.rect("licon", start + 0.34 * k, y + 0.06, start + 0.34 * k + 0.17, y + 0.23)
-    li_low, li_high = start - 0.08, start + 0.34 * (count - 1) + 0.25
-    canvas.rect("li", li_low, y + 0.06, li_high, y + 0.23)
-    mcons = max(1, int((li_high - li_low + 0.19) // 0.36))
-    first = (li_low + li_high) / 2 - (mcons * 0.17 + (mcons - 1) * 0.19) / 2
-    for k in range(mcons):
-        canvas.rect("mcon", first + 0.36 * k, y + 0.06, first + 0.36 * k + 0.17, y + 0.23)
-    return first - 0.06, first + 0.36 * (mcons - 1) + 0.23
-
-
-def gate_contact(canvas, x, y):
-    canvas.rect("poly", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    canvas.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    canvas.square("licon", x, y, 0.17)
-    canvas.rect("li", x - 0.085, y - 0.185, x + 0.085, y + 0.185)
-    canvas.square("mcon", x, y, 0.17)
-    canvas.square("met1", x, y, 0.32)
-    canvas.square("via1", x, y, 0.15)
-
-
-def transistor(canvas, device, x0, y, pad_x, drain_at_top):
-    """A single finger across x; returns the met1 spans of source and drain and the gate centre."""
-    width, length = device["w"], device["l"]
-    canvas.rect("diff", x0, y, x0 + width, y + 2 * CONTACT_ROW + length)
-    gate_y = y + CONTACT_ROW
-    canvas.rect("poly", pad_x, gate_y, x0 + width + 0.13, gate_y + length)
-    centre = gate_y + length / 2
-    gate_contact(canvas, pad_x, centre)
-    low_row = contact_row(canvas, x0, width, y)
-    high_row = contact_row(canvas, x0, width, gate_y + length)
-    marker = THRESHOLD_MARKERS.get(device["model"])
-    if marker:
-        canvas.rect(marker, x0 - 0.18, y - 0.18, x0 + width + 0.18, y + 2 * CONTACT_ROW + length + 0.18)
-    if drain_at_top:
-        return dict(source=(low_row, y), drain=(high_row, gate_y + length), gate=centre)
-    return dict(source=(high_row, gate_y + length), drain=(low_row, y), gate=centre)
 
 
 def slice_width(pair):
