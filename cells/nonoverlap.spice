@@ -60,12 +60,4 @@ xnorc clk convert_b clk_cmp_int vdda vssa nonoverlap_nor2
 xcmpb clk_cmp_int clk_cmp_b vdda vssa nonoverlap_inv
 xcmp clk_cmp_b clk_cmp vdda vssa nonoverlap_drv
 
-* wire loads, estimated
-cw1 phi_t vssa 5f
-cw2 phi_tb vssa 5f
-cw3 phi_s vssa 5f
-cw4 phi_sb vssa 5f
-cw5 en vssa 10f
-cw6 clk_cmp vssa 5f
-
 .ends nonoverlap

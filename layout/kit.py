@@ -132,3 +132,69 @@ def read_subckt(text, name):
         else:
             instances.append(dict(name=words[0], nets=plain[1:-1], cell=plain[-1]))
     return ports, devices, caps, instances
+
+
+def column_mos(canvas, x0, y0, width, gates, nodes, model, pad_below=False, rails=(), implant=True):
+    """Fingers with vertical gates on one diffusion, width along y and length along x.
+
+    gates is a list of (net, length); nodes lists the diffusion nodes from left to right, one more
+    than the gates, with None for a node shared by two gates and left without contacts. A rail
+    node gets a narrow end, any other contacted node a wide one, so that a met2 line from its
+    contact keeps clear of the line from the next gate contact. Gate contacts sit above the
+    diffusion, or below it with pad_below. Without implant the caller draws the implant. Returns the contacts as (net, x, y low, y high), the
+    gate contacts as (net, x, y) and the right edge.
+    """
+    segments = []
+    for k, node in enumerate(nodes):
+        if node is None:
+            segments.append(0.5)
+        elif node in rails:
+            segments.append(0.29)
+        else:
+            segments.append(0.55)
+    contacts, gate_pads = [], []
+    x = x0
+    for k, node in enumerate(nodes):
+        left, right = x, x + segments[k]
+        if node is not None:
+            if k == 0:
+                centre = left + 0.145
+            elif k == len(nodes) - 1:
+                centre = right - 0.145
+            else:
+                centre = (left + right) / 2
+            count = max(1, int((width - 0.12 + 0.17) // 0.34))
+            start = y0 + (width - count * 0.17 - (count - 1) * 0.17) / 2
+            for i in range(count):
+                canvas.rect("licon", centre - 0.085, start + 0.34 * i, centre + 0.085, start + 0.34 * i + 0.17)
+            low, high = start - 0.08, start + 0.34 * (count - 1) + 0.17 + 0.08
+            canvas.rect("li", centre - 0.085, low, centre + 0.085, high)
+            mcons = max(1, int((high - low - 0.17 + 0.19) // 0.36))
+            first = (low + high) / 2 - (mcons * 0.17 + (mcons - 1) * 0.19) / 2
+            for i in range(mcons):
+                canvas.rect("mcon", centre - 0.085, first + 0.36 * i, centre + 0.085, first + 0.36 * i + 0.17)
+            met_low, met_high = first - 0.06, first + 0.36 * (mcons - 1) + 0.17 + 0.06
+            canvas.rect("met1", centre - 0.115, met_low, centre + 0.115, met_high)
+            contacts.append((node, centre, met_low, met_high))
+        x = right
+        if k < len(gates):
+            net, length = gates[k]
+            centre = x + length / 2
+            pad_y = y0 - 0.36 if pad_below else y0 + width + 0.36
+            canvas.rect("poly", x, min(pad_y, y0 - 0.13), x + length, max(pad_y, y0 + width + 0.13))
+            canvas.rect("poly", centre - 0.135, pad_y - 0.165, centre + 0.135, pad_y + 0.165)
+            canvas.rect("npc", centre - 0.185, pad_y - 0.185, centre + 0.185, pad_y + 0.185)
+            canvas.square("licon", centre, pad_y, 0.17)
+            canvas.rect("li", centre - 0.085, pad_y - 0.165, centre + 0.085, pad_y + 0.165)
+            canvas.square("mcon", centre, pad_y, 0.17)
+            canvas.rect("met1", centre - 0.13, pad_y - 0.16, centre + 0.13, pad_y + 0.16)
+            gate_pads.append((net, centre, pad_y))
+            x += length
+    canvas.rect("diff", x0, y0, x, y0 + width)
+    if implant:
+        layer = "psdm" if "pfet" in model else "nsdm"
+        canvas.rect(layer, x0 - 0.125, y0 - 0.125, x + 0.125, y0 + width + 0.125)
+    marker = THRESHOLD_MARKERS.get(model)
+    if marker:
+        canvas.rect(marker, x0 - 0.18, y0 - 0.18, x + 0.18, y0 + width + 0.18)
+    return dict(contacts=contacts, gates=gate_pads, right=x)

@@ -1,4 +1,7 @@
-"""Render build/layout/dac.gds to doc/dac_layout.png; runs under KLayout's Python ($PYTHON_EXE)."""
+"""Render a drawn cell to a PNG, by default build/layout/dac.gds to doc/dac_layout.png.
+
+Runs under KLayout's Python ($PYTHON_EXE): plot.py [GDS PNG [WIDTH]].
+"""
 
 import sys
 from pathlib import Path
@@ -11,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # layer, datatype, fill colour; vias and implants are left out to keep the picture readable
 SHOWN = [
     (64, 20, 0x9fc5e8, "nwell"),
+    (64, 18, 0xc8b4e0, "dnwell"),
     (65, 20, 0x38a838, "diff"),
     (66, 20, 0xd03030, "poly"),
     (68, 20, 0x3060e0, "met1"),
@@ -21,7 +25,8 @@ SHOWN = [
 ]
 
 
-def main(gds=ROOT / "build" / "layout" / "dac.gds", png=ROOT / "doc" / "dac_layout.png"):
+def main(gds=ROOT / "build" / "layout" / "dac.gds", png=ROOT / "doc" / "dac_layout.png", width=1800):
+    gds, png = Path(gds).resolve(), Path(png).resolve()
     view = lay.LayoutView()
     view.load_layout(str(gds), False)
     view.clear_layers()
@@ -37,11 +42,10 @@ def main(gds=ROOT / "build" / "layout" / "dac.gds", png=ROOT / "doc" / "dac_layo
     view.set_config("grid-visible", "false")
     view.max_hier_levels = 20
     box = view.active_cellview().cell.dbbox().enlarged(2, 2)
-    width = 1800
     height = int(width * box.height() / box.width())
     view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
     print(f"plot: {png.relative_to(ROOT)}, {png.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:3], *[int(w) for w in sys.argv[3:4]]))
