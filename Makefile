@@ -3,7 +3,7 @@ JOBS := $(shell nproc)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl layout python test typical signoff mismatch crossings flow logic records clean
+.PHONY: all rtl layout python test typical debug signoff mismatch crossings flow logic records clean
 
 all: rtl layout
 
@@ -13,13 +13,16 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/layout/dac.gds
+layout: build/layout/dac.gds build/layout/nonoverlap.gds
 
 cells/dac.spice: cells/dac.py
 	$(PYTHON) cells/dac.py
 
-build/layout/dac.gds: layout/dac.py cells/dac.spice | python
+build/layout/dac.gds: layout/dac.py layout/kit.py cells/dac.spice | python
 	$(PYTHON) layout/dac.py
+
+build/layout/nonoverlap.gds: layout/nonoverlap.py layout/kit.py cells/nonoverlap.spice | python
+	$(PYTHON) layout/nonoverlap.py
 
 # packages of the tests, the layout script and the plots
 python: build/python.stamp
@@ -35,6 +38,11 @@ test: python
 # one dc-code run and one extended-mode run, results in build/typical/spec
 typical: all
 	signoff sim $(SIGNOFF_CONFIG) dc_codes extended_step --corner $(CORNER) -j $(JOBS) --out build/typical
+
+# one converter frame at tt with every node saved, waveforms in
+# build/debug/spec/debug_frame/tt/debug_frame.raw
+debug: all
+	signoff sim $(SIGNOFF_CONFIG) debug_frame --corner tt --out build/debug
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)

@@ -362,22 +362,10 @@ Model position offsets wider than the comparator thresholds at ff_hot
    It misses 160 extended codes at ff_hot (extended DNL -1.00 to +1.10 LSB13, extended ENOB 11.30 bits), at carries over the whole range (the first at 13-bit codes 31, 103, 159, 199 and 231), where decisions 4 to 9 take offsets that the model draws on a line between decisions 3 and 10 and that no converter run has checked.
    Whether the transfer misses those codes, and why the DAC's level below code 512 differs from the sum of the weights, is not found yet.
 
-Sampler stress 2.022 V at ff_hot, attempt 1
-   The 1 ns phase edges couple into small nodes that sit at a rail (the starved-inverter nodes by about 40 mV, the gate and bottom nodes by 17 mV to 23 mV).
-   The kit buffer that drove phi_s in the testbench overshot to 1.995 V itself.
-   The devices at the boosted voltage see at most 1.86 V.
-
-Sampler stress 2.013 V at ff_hot, attempt 2
-   Change: sampler_switch drives phi_s and phi_sb from the phase generator on vdda, fed from track and convert through kit buffers, as in the converter, with its own 1 ohm supply.
-   This removed the kit buffer's overshoot from the figure.
-
-Sampler stress 2.011 V at ff_hot, attempt 3
-   Change: 20 fF on each starved node of the slow release, which halved their excursions past the rail (34 mV and 26 mV to 17 mV and 12 mV).
-   The largest remaining excursion is the pass control node, pushed 42 mV above vdda by the rising gate at the start of track.
-   Several devices, the bootstrap capacitor among them, rest with their terminals on vdda and vssa, so at a 1.98 V supply they sit at the limit when quiet, and any edge crosses it.
-   sampler_switch reads 1.832 V, 1.651 V and 2.011 V at tt, ss_cold and ff_hot, and 2.010 V to 2.017 V at the three crossings with a 1.98 V supply.
-   Tried outside the cell and not kept: a 3 kohm resistor in series with each phase driver (2.003 V), a poly resistor there (2.009 V) and weaker phase drivers (2.014 V).
-   The row sampler_stress stays in signoff/pending with these three attempts.
+Sampler stress 2.011 V at ff_hot after three attempts
+   Devices that rest across vdda and vssa sit at 1.98 V at the highest supply, so any edge crosses the limit of sampler_stress.
+   The three attempts (2.022 V, 2.013 V and 2.011 V) are recorded in doc/attempts/sampler_stress_1.rst to sampler_stress_3.rst, and the row carries them as out_of_reach.
+   The devices on the boosted gate have their own row, sampler_boosted_stress.
 
 Layout
 ------

@@ -72,7 +72,7 @@ def main():
         root = Path.cwd()
         texts = {run_name(run): deck(run, root, header, netlist, pdk_root)
                  for run in range(1, RUNS + 1)}
-        return figures(spice.run(folder, texts))
+        return figures(spice.run(folder, texts, spice.decks_at_once("LEPDITHERSAR_CARRY_DECKS")))
 
     return report("extended_carry", compute)
 

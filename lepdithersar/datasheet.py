@@ -1,4 +1,4 @@
-"""Write doc/datasheet.rst from a sign-off run's spec/values.csv and its bench logs.
+"""Write doc/datasheet.rst and the README's results table from a sign-off run's values and logs.
 
 python3 -m lepdithersar.datasheet RUN "what the run was" [OUTPUT]
 RUN is the folder of `signoff run signoff/lepdithersar.toml` (build/signoff/lepdithersar).
@@ -17,10 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (ROOT / "signoff" / "lepdithersar.limits.toml", ROOT / "signoff" / "lepdithersar.toml")
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 
-EXTRACTED = ("dc_codes", "extended_step", "supply_ripple", "plate_voltages", "power", "dither_weights",
-             "track_leak", "dac_coupling", "model_agreement", "extended_carry")
+CONFIG = ROOT / "signoff" / "lepdithersar.toml"
+README = ROOT / "README.md"
+README_START = "<!-- results table, written by python3 -m lepdithersar.datasheet -->"
+README_END = "<!-- end of the results table -->"
 SOURCES = {
-    "model": "model, block runs on the extracted DAC",
     "logic": "RTL and netlist in Icarus",
     "flow": "routed logic, OpenROAD",
 }
@@ -103,13 +104,63 @@ def worst(row, readings):
     return min(readings, key=lambda reading: margin(row, reading[1]))
 
 
-def source(row):
+def included_files(path, seen=None):
+    """A deck and every file it includes by a path of its own."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen or not path.exists():
+        return seen
+    seen.add(path)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("$"):
+            included_files(path.parent / words[1], seen)
+    return seen
+
+
+def bench_cells(bench, config=CONFIG):
+    """The library cells that a bench simulates: those its deck defines by include, or its list."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data["library"]["cells"]
+    entries = {entry["name"]: entry for entry in data.get("bench", [])}
+    if bench not in entries:
+        raise DatasheetError(f"bench {bench} is not in {config}")
+    entry = entries[bench]
+    if "command" in entry:
+        listed = entry.get("cell", [])
+        return [listed] if isinstance(listed, str) else list(listed)
+    defined = set()
+    for path in included_files(ROOT / entry["deck"]):
+        defined.update(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+    return [cell for cell in library if cell in defined]
+
+
+def drawn_cells(config=CONFIG):
+    data = tomllib.loads(Path(config).read_text())
+    return {entry["name"] for entry in data.get("cell", []) if entry.get("layout")}
+
+
+def netlist_text(cells, drawn):
+    """extracted where every cell of the bench is drawn, else the cells on each side."""
+    if not cells:
+        return "no cell of the core"
+    schematic = [cell for cell in cells if cell not in drawn]
+    if not schematic:
+        return "extracted"
+    extracted = [cell for cell in cells if cell in drawn]
+    if not extracted:
+        return "schematic"
+    return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
+
+
+def source(row, config=CONFIG):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    if bench in EXTRACTED:
-        return "extracted DAC, other blocks schematic"
-    return "schematic"
+    text = netlist_text(bench_cells(bench, config), drawn_cells(config))
+    if bench == "model":
+        return f"model, block runs {text}"
+    return text
 
 
 def limit_text(row):
@@ -177,6 +228,29 @@ def bench_values(run, bench, corner="tt"):
         if (folder / name).exists():
             return read_values((folder / name).read_text())
     raise DatasheetError(f"no log of {bench} at {corner} in {run}")
+
+
+def readme_table(rows, values, single):
+    lines = ["| Row | Worst | At | Limit | Status | Netlist |", "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        if name not in values:
+            raise DatasheetError(f"row {name} has no value in the run")
+        where, value = worst(row, values[name])
+        status = "met" if margin(row, value) >= 0 else "missed"
+        if row.get("stretch"):
+            status = f"{status} (stretch)"
+        lines.append(f"| {name} | {number(value)} | {place(row, where, len(values[name]), single)} "
+                     f"| {limit_text(row)} | {status} | {source(row)} |")
+    return "\n".join(lines)
+
+
+def write_readme(table, description, path=README):
+    text = Path(path).read_text()
+    if README_START not in text or README_END not in text:
+        raise DatasheetError(f"{path} has no results table markers")
+    head, rest = text.split(README_START, 1)
+    _, tail = rest.split(README_END, 1)
+    Path(path).write_text(f"{head}{README_START}\n{description}\n\n{table}\n{README_END}{tail}")
 
 
 def power_table(run):
@@ -313,10 +387,11 @@ def older_card_text(run):
             f" where the same run reads {signed_off:.1f} dB with the sign-off's models")
 
 
-def main(run, description, output=ROOT / "doc" / "datasheet.rst"):
+def main(run, description, output=ROOT / "doc" / "datasheet.rst", readme=README):
     run = Path(run)
     rows = rows_of()
     values = read_values_csv(run / "spec" / "values.csv")
+    write_readme(readme_table(rows, values, single_benches()), description, readme)
     text = TEMPLATE.read_text()
     for key, content in (("figures", figure_table(rows, values, single_benches())), ("power", power_table(run)),
                          ("walden", walden_table(run)),

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .runlog import RunLogError
@@ -58,21 +59,42 @@ def converter_deck(title, header, netlist, pdk_root, root, lines):
     ])
 
 
-def run(folder, texts):
-    """Runs the decks one after another, one ngspice each, and returns their logs.
+def run(folder, texts, decks=1):
+    """Runs the decks, one ngspice each and at most decks at once, and returns their logs.
 
-    A command bench holds one of the sign-off's jobs, and the sign-off takes as many jobs as the
-    machine has cores, so one ngspice at a time keeps every process of the run within that.
+    A command bench holds one of the sign-off's jobs, and .ci/run gives the sign-off as many jobs
+    as the machine has cores less the extra decks it allows a bench, so that every process of the
+    run stays within the cores.
     """
-    logs = {}
-    for name, text in texts.items():
+    def one(name):
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(text)
+        (place / "run.sp").write_text(texts[name])
         with open(place / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                     stderr=subprocess.STDOUT).returncode
+        return status
+
+    logs = {}
+    if decks > 1:
+        with ThreadPoolExecutor(max_workers=decks) as pool:
+            statuses = dict(zip(texts, pool.map(one, texts)))
+    else:
+        statuses = {}
+        for name in texts:
+            statuses[name] = one(name)
+            if statuses[name] != 0:
+                break
+    for name, status in statuses.items():
         if status != 0:
             raise RunLogError(f"ngspice failed in {name}")
-        logs[name] = (place / "run.log").read_text()
+        logs[name] = (Path(folder) / name / "run.log").read_text()
     return logs
+
+
+def decks_at_once(variable):
+    """How many decks a bench may run at once, from the environment; one when unset."""
+    text = os.environ.get(variable, "1")
+    if not text.isdigit() or int(text) < 1:
+        raise RunLogError(f"{variable} = {text!r} is not a count")
+    return int(text)

@@ -24,7 +24,49 @@ def test_worst_reading_in_either_order():
 def test_every_locked_row_has_a_source():
     assert datasheet.source(ROWS["model_sndr"]).startswith("model")
     assert datasheet.source(ROWS["dc_linearity"]).startswith("extracted")
-    assert datasheet.source(ROWS["comparator_decision"]) == "schematic"
+    assert datasheet.source(ROWS["logic_bench"]) == "RTL and netlist in Icarus"
+
+
+def test_netlist_named_by_its_drawn_cells():
+    assert datasheet.netlist_text(["dac", "sampler"], {"dac", "sampler"}) == "extracted"
+    assert datasheet.netlist_text(["dac", "sampler"], set()) == "schematic"
+    assert datasheet.netlist_text(["dac", "sampler"], {"dac"}) == "extracted dac; schematic sampler"
+
+
+def test_cells_of_a_deck_follow_its_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "one.spice").write_text(".subckt one a b\n.ends\n")
+    (tmp_path / "benches" / "inner.spice").write_text(".include ../cells/one.spice\n")
+    (tmp_path / "benches" / "bench.sp").write_text("title\n.include inner.spice\n.include $PDK_ROOT/x.spice\n")
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["one", "two"]\n[[cell]]\nname = "one"\nlayout = "one.gds"\n'
+                      '[[bench]]\nname = "bench"\ndeck = "benches/bench.sp"\n'
+                      '[[bench]]\nname = "script"\ncommand = "true"\ncell = ["one", "two"]\n')
+    original = datasheet.ROOT
+    datasheet.ROOT = tmp_path
+    try:
+        assert datasheet.bench_cells("bench", config) == ["one"]
+        assert datasheet.bench_cells("script", config) == ["one", "two"]
+        assert datasheet.drawn_cells(config) == {"one"}
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.bench_cells("missing", config)
+    finally:
+        datasheet.ROOT = original
+
+
+def test_readme_table_between_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{datasheet.README_START}\nold\n{datasheet.README_END}\n\n## Next\n")
+    rows = {"logic_bench": ROWS["logic_bench"]}
+    table = datasheet.readme_table(rows, {"logic_bench": [("tt", 0.0)]}, datasheet.single_benches())
+    datasheet.write_readme(table, "from a run", readme)
+    text = readme.read_text()
+    assert "old" not in text and text.endswith("## Next\n")
+    assert "| logic_bench | 0 | once, in Icarus | at most 0 | met | RTL and netlist in Icarus |" in text
+    readme.write_text("# no markers\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_readme(table, "from a run", readme)
 
 
 def test_values_table(tmp_path):

@@ -6,15 +6,18 @@ import pytest
 from lepdithersar import spice
 from lepdithersar.runlog import RunLogError
 
-# a stand-in for ngspice that fails where another copy of itself is running, or where its deck
-# asks it to
+# a stand-in for ngspice that fails where more copies of itself run than $ALLOWED, or where its
+# deck asks it to
 FAKE = """#!/bin/sh
-busy="$BUSY_FILE"
-if ! mkdir "$busy" 2>/dev/null; then echo "another ngspice is running"; exit 3; fi
+taken=""
+for slot in $(seq 1 "$ALLOWED"); do
+  if mkdir "$BUSY_FILE.$slot" 2>/dev/null; then taken="$BUSY_FILE.$slot"; break; fi
+done
+[ -n "$taken" ] || { echo "too many ngspice running"; exit 3; }
 sleep 0.2
-grep -q fail "$2" && { rmdir "$busy"; echo "error in deck"; exit 1; }
+grep -q fail "$2" && { rmdir "$taken"; echo "error in deck"; exit 1; }
 echo "ran $(basename "$PWD")"
-rmdir "$busy"
+rmdir "$taken"
 """
 
 
@@ -27,6 +30,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("BUSY_FILE", str(tmp_path / "busy"))
+    monkeypatch.setenv("ALLOWED", "1")
     return tmp_path / "runs"
 
 
@@ -41,3 +45,24 @@ def test_failed_deck_is_named_and_stops_the_rest(fake_ngspice):
         spice.run(fake_ngspice, {"run_1": "deck\n", "run_2": "fail\n", "run_3": "deck\n"})
     assert (fake_ngspice / "run_1" / "run.log").read_text() == "ran run_1\n"
     assert not (fake_ngspice / "run_3").exists()
+
+
+def test_decks_at_once_stay_within_their_count(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("ALLOWED", "2")
+    names = [f"run_{k}" for k in range(1, 5)]
+    logs = spice.run(fake_ngspice, {name: "deck\n" for name in names}, decks=2)
+    assert logs == {name: f"ran {name}\n" for name in names}
+    monkeypatch.setenv("ALLOWED", "1")
+    with pytest.raises(RunLogError, match="run_"):
+        spice.run(fake_ngspice, {name: "deck\n" for name in names}, decks=2)
+
+
+def test_decks_at_once_read_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LEPDITHERSAR_CARRY_DECKS", raising=False)
+    assert spice.decks_at_once("LEPDITHERSAR_CARRY_DECKS") == 1
+    monkeypatch.setenv("LEPDITHERSAR_CARRY_DECKS", "4")
+    assert spice.decks_at_once("LEPDITHERSAR_CARRY_DECKS") == 4
+    for text in ("0", "two", "-1"):
+        monkeypatch.setenv("LEPDITHERSAR_CARRY_DECKS", text)
+        with pytest.raises(RunLogError):
+            spice.decks_at_once("LEPDITHERSAR_CARRY_DECKS")
