@@ -212,6 +212,14 @@ let stress = hi(stress, vecmax(awake * spread4(g, vd, x, b)))
 let stress = hi(stress, vecmax(awake * spread3(x, psb, b)))
 let stress = hi(stress, vecmax(awake * spread3(x, psb, vd)))
 
+* boosted gate against every terminal of the switches, and across the pass device and the guard
+let boosted = vecmax(awake * hi(abs(g - vin), abs(g - b)))
+foreach bit 9 8 7 6 5 4
+  let boosted = hi(boosted, vecmax(awake * abs(g - v(out$bit))))
+end
+let boosted = hi(boosted, vecmax(awake * hi(abs(z - t), abs(z - g))))
+let boosted = hi(boosted, vecmax(awake * hi(hi(abs(vd - g), abs(vd - x)), abs(vd - b))))
+
 * tracking error at the end of each track phase, and the bootstrap charge at its start
 let track_error = 0
 let boot_ready = 10
@@ -291,6 +299,7 @@ if missing > 0
 else
   echo "ron_max_ohm = $&ron_max"
   echo "max_stress_v = $&stress"
+  echo "boosted_stress_v = $&boosted"
   let track_error_mv = 1000 * track_error
   echo "track_error_mv = $&track_error_mv"
   let power_uw = -1e6 * vdd_value * supply_average

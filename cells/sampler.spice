@@ -59,9 +59,4 @@ xguard gate vdda guard bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xgate_reset guard phi_sb bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclamp guard phi_sb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring and well estimates
-cwire_gate gate vssa 10f
-cwell_top top vssa 10f
-cwell_bottom bottom vssa 50f
-
 .ends sampler

@@ -132,3 +132,137 @@ def read_subckt(text, name):
         else:
             instances.append(dict(name=words[0], nets=plain[1:-1], cell=plain[-1]))
     return ports, devices, caps, instances
+
+
+class Frame:
+    """A canvas seen through a shift, and optionally a mirror about y = 0 before the shift."""
+
+    def __init__(self, canvas, dx, dy, flip=False):
+        self.canvas, self.dx, self.dy, self.flip = canvas, dx, dy, flip
+
+    def point(self, x, y):
+        return x + self.dx, (-y if self.flip else y) + self.dy
+
+    def rect(self, layer, x1, y1, x2, y2):
+        xa, ya = self.point(x1, y1)
+        xb, yb = self.point(x2, y2)
+        self.canvas.rect(layer, xa, ya, xb, yb)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.canvas.label(layer, text, *self.point(x, y))
+
+
+def mos_fingers(canvas, device, fingers, drain_up=False):
+    """Fingers stacked along y at the origin, rows alternating source and drain from a source row.
+
+    The gates join on a poly spine left of the diffusion, with li down to a met1 pad below the
+    device. Source rows run left to a met1 bar, drain rows right to another; both bars and the gate
+    pad reach y = -0.6 (the drain bar rises to the top instead with drain_up). Returns the x of the
+    source bar, gate pad and drain bar, and the extent.
+    """
+    width, length = device["w"] / fingers, device["l"]
+    pitch = CONTACT_ROW + length
+    height = fingers * pitch + CONTACT_ROW
+    canvas.rect("diff", 0, 0, width, height)
+    implant = "psdm" if "pfet" in device["model"] else "nsdm"
+    canvas.rect(implant, -0.125, -0.125, width + 0.125, height + 0.125)
+    marker = THRESHOLD_MARKERS.get(device["model"])
+    if marker:
+        canvas.rect(marker, -0.18, -0.18, width + 0.18, height + 0.18)
+
+    base = -0.6
+    source_x, gate_x, drain_x = -0.9, -0.35, width + 0.45
+    for row in range(fingers + 1):
+        y = row * pitch
+        low, high = contact_row(canvas, 0, width, y)
+        if row % 2 == 0:
+            canvas.rect("met1", source_x - 0.2, y + 0.03, high, y + 0.26)
+        else:
+            canvas.rect("met1", low, y + 0.03, drain_x + 0.2, y + 0.26)
+    last_source = (fingers // 2) * 2 * pitch
+    last_drain = ((fingers - 1) // 2 * 2 + 1) * pitch
+    canvas.rect("met1", source_x - 0.2, base, source_x + 0.2, last_source + 0.26)
+    if drain_up:
+        canvas.rect("met1", drain_x - 0.2, pitch + 0.03, drain_x + 0.2, height)
+    else:
+        canvas.rect("met1", drain_x - 0.2, base, drain_x + 0.2, last_drain + 0.26)
+
+    centres = [finger * pitch + CONTACT_ROW + length / 2 for finger in range(fingers)]
+    for finger in range(fingers):
+        y = finger * pitch + CONTACT_ROW
+        canvas.rect("poly", -0.52, y, width + 0.13, y + length)
+        canvas.square("licon", gate_x, centres[finger], 0.17)
+    canvas.rect("poly", -0.52, centres[0] - 0.165, -0.18, centres[-1] + 0.165)
+    canvas.rect("npc", -0.535, centres[0] - 0.185, -0.165, centres[-1] + 0.185)
+    canvas.rect("li", gate_x - 0.085, -0.475, gate_x + 0.085, centres[-1] + 0.165)
+    canvas.square("mcon", gate_x, -0.33, 0.17)
+    canvas.rect("met1", gate_x - 0.15, base, gate_x + 0.15, -0.185)
+    return dict(source=source_x, gate=gate_x, drain=drain_x, base=base, top=height,
+                left=source_x - 0.2, right=drain_x + 0.2, width=width)
+
+
+def tap_strip(canvas, kind, x1, y1, x2, y2):
+    """A p (ptap) or n (ntap) tap with licons along its long side under a strip of li."""
+    canvas.rect("tap", x1, y1, x2, y2)
+    canvas.rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    along_x = x2 - x1 >= y2 - y1
+    start, end = (x1, x2) if along_x else (y1, y2)
+    across = (y1 + y2) / 2 if along_x else (x1 + x2) / 2
+    count = max(1, int((end - start - 0.41) // 0.5) + 1)
+    first = (start + end) / 2 - (count - 1) * 0.25
+    for k in range(count):
+        if along_x:
+            canvas.square("licon", first + 0.5 * k, across, 0.17)
+        else:
+            canvas.square("licon", across, first + 0.5 * k, 0.17)
+    if along_x:
+        canvas.rect("li", x1 + 0.12, across - 0.165, x2 - 0.12, across + 0.165)
+    else:
+        canvas.rect("li", across - 0.165, y1 + 0.12, across + 0.165, y2 - 0.12)
+
+
+def tap_ring(canvas, kind, x1, y1, x2, y2, width=0.41):
+    """Four tap strips, outer edges on the box, joined in li at the corners."""
+    tap_strip(canvas, kind, x1, y1, x2, y1 + width)
+    tap_strip(canvas, kind, x1, y2 - width, x2, y2)
+    tap_strip(canvas, kind, x1, y1 + width, x1 + width, y2 - width)
+    tap_strip(canvas, kind, x2 - width, y1 + width, x2, y2 - width)
+    middle = width / 2
+    for x in (x1 + middle, x2 - middle):
+        canvas.rect("li", x - 0.165, y1 + 0.12, x + 0.165, y2 - 0.12)
+
+
+LAYERS.setdefault("dnwell", (64, 18))
+
+
+def deep_nwell(canvas, x1, y1, x2, y2):
+    """Deep n-well with its n-well ring (0.4 um out, 1.03 um in) and an ntap ring on the ring.
+
+    Returns the centre lines of the ntap ring's sides as (left, bottom, right, top).
+    """
+    canvas.rect("dnwell", x1, y1, x2, y2)
+    for a, b, c, d in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + 1.03),
+                       (x1 - 0.4, y2 - 1.03, x2 + 0.4, y2 + 0.4),
+                       (x1 - 0.4, y1 + 1.03, x1 + 1.03, y2 - 1.03),
+                       (x2 - 1.03, y1 + 1.03, x2 + 0.4, y2 - 1.03)):
+        canvas.rect("nwell", a, b, c, d)
+    tap_ring(canvas, "n", x1 + 0.11, y1 + 0.11, x2 - 0.11, y2 - 0.11)
+    middle = 0.11 + 0.205
+    return x1 + middle, y1 + middle, x2 - middle, y2 - middle
+
+
+def mim_cap(canvas, x, y, width, length):
+    """capm over a met3 bottom plate, via3s up to a met4 top plate; returns the met4 box."""
+    canvas.rect("capm", x, y, x + width, y + length)
+    canvas.rect("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    columns = via_array(width)
+    rows = via_array(length)
+    for column in columns:
+        for row in rows:
+            canvas.rect("via3", x + column, y + row, x + column + 0.2, y + row + 0.2)
+    box = (x + columns[0] - 0.1, y + rows[0] - 0.1, x + columns[-1] + 0.3, y + rows[-1] + 0.3)
+    canvas.rect("met4", *box)
+    return box

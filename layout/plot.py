@@ -1,4 +1,7 @@
-"""Render build/layout/dac.gds to doc/dac_layout.png; runs under KLayout's Python ($PYTHON_EXE)."""
+"""Render a GDS to a PNG, by default build/layout/dac.gds to doc/dac_layout.png.
+
+Runs under KLayout's Python ($PYTHON_EXE): python plot.py [GDS PNG].
+"""
 
 import sys
 from pathlib import Path
@@ -10,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # layer, datatype, fill colour; vias and implants are left out to keep the picture readable
 SHOWN = [
+    (64, 18, 0xd9d2e9, "dnwell"),
     (64, 20, 0x9fc5e8, "nwell"),
     (65, 20, 0x38a838, "diff"),
     (66, 20, 0xd03030, "poly"),
@@ -44,4 +48,6 @@ def main(gds=ROOT / "build" / "layout" / "dac.gds", png=ROOT / "doc" / "dac_layo
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3:
+        sys.exit(main(Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()))
     sys.exit(main())
