@@ -21,6 +21,9 @@ cells/dac.spice: cells/dac.py
 build/layout/dac.gds: layout/dac.py cells/dac.spice | python
 	$(PYTHON) layout/dac.py
 
+build/layout/sampler.gds: layout/sampler.py layout/kit.py cells/sampler.spice | python
+	$(PYTHON) layout/sampler.py
+
 # packages of the tests, the layout script and the plots
 python: build/python.stamp
 

@@ -24,23 +24,26 @@ CAP_GAP = 1.6
 RING_MARGIN = 0.3
 TAP = 0.41
 
+# over the channel: switches, bootstrap capacitor, the n-well on top and the release delay;
+# under it: the rest of the bottom p-well, the devices in the substrate, the vdda n-well.
+# each hold capacitor sits beside its starved device, so that the two starved nodes never run
+# side by side.
 UPPER = [["xswitch9", "xswitch8", "xswitch7", "xswitch6", "xswitch5", "xswitch4"],
-         ["xbottom_reset", "xbottom_hold"],
-         ["xcontrol_up", "xpass", "xcharge"]]
-# each hold capacitor sits beside its starved device, so that the two starved nodes never
-# run side by side
+         ["xboot"],
+         ["xcontrol_up", "xpass", "xcharge"],
+         ["xrelease_delay"]]
 LOWER = [["xinput", "xfollow", "xkick_guard", "xkick", "xguard", "xgate_reset"],
-         ["xrelease_down", "xrelease_starve", "xstarve_hold"],
-         ["xrelease_up", "xrelease_pstarve", "xclamp"]]
-SMALL_CAPS = ["xpstarve_hold", "xrelease_delay"]
+         ["xbottom_reset", "xbottom_hold", "xrelease_down", "xrelease_starve", "xstarve_hold"],
+         ["xrelease_up", "xrelease_pstarve", "xclamp"],
+         ["xpstarve_hold"]]
 PORT_TRACKS = ["vin", "phi_s", "phi_sb", "vdda", "vssa"]
 
 # track order, top down. the complementary phases are kept apart by vdda, the boosted gate
 # runs between bottom and top, and the nodes that must not pass the rails (guard, control and
 # the starved nodes) keep off the swinging nets, because a few fF of coupling drives them tens of
-# mV past the rail. an empty row parts release from the starved nodes.
+# mV past the rail. empty rows part control from top and release from the starved nodes.
 TRACK_ORDER = [["phi_s"], ["vdda"], ["phi_sb"], ["vin"], ["guard"], ["bottom"], ["gate"], ["top"],
-               ["control"], ["vssa"], ["release"], [], ["kick", "starve", "pstarve"]]
+               [], ["control"], ["vssa"], ["release"], [], ["kick", "starve", "pstarve"]]
 
 ROW = {net: index for index, nets in enumerate(TRACK_ORDER) for net in nets}
 
@@ -98,22 +101,18 @@ class Channel:
         for net, left in self.extend.items():
             spans[net] = (min(left, spans[net][0]), spans[net][1])
         self.spans = {net: (low - 0.3, high + 0.3) for net, (low, high) in spans.items()}
-        self.row = {}
-        for index, nets in enumerate(TRACK_ORDER):
+        assert set(ROW) == set(self.spans), set(self.spans) ^ set(ROW)
+        for nets in TRACK_ORDER:
             ends = sorted(self.spans[net] for net in nets)
             assert all(a[1] + 0.3 <= b[0] for a, b in zip(ends, ends[1:])), nets
-            for net in nets:
-                self.row[net] = index
-        assert set(self.row) == set(self.spans), set(self.spans) ^ set(self.row)
-        rows = TRACK_ORDER
-        self.count = len(rows)
+        self.count = len(TRACK_ORDER)
         self.bottom = self.y_of(self.count - 1) - 0.4
 
     def y_of(self, row):
         return -0.4 - TRACK_PITCH * row
 
     def track_y(self, net):
-        return self.y_of(self.row[net])
+        return self.y_of(ROW[net])
 
     def draw(self, canvas):
         for net, (low, high) in self.spans.items():
@@ -165,6 +164,7 @@ def place_row(channel, devices, names, side, cursor, caps=None):
             cap = caps[name]
             x = round(cursor + 0.14, 3)
             while True:
+                # the bottom plate leaves at the left, the top plate at the right
                 plate_x, top_x = round(x + 0.6, 3), round(x + cap["w"] - 0.6, 3)
                 if (channel.free(plate_x, cap["bottom"], "met3", side)
                         and channel.free(top_x, cap["top"], "met4", side)):
@@ -200,7 +200,7 @@ def main():
     ports, device_list, caps, _ = read_subckt(text, "sampler")
     devices = {device["name"]: device for device in device_list}
     caps = {cap["name"]: cap for cap in caps}
-    placed_names = {name for group in UPPER + LOWER for name in group} | set(SMALL_CAPS) | {"xboot"}
+    placed_names = {name for group in UPPER + LOWER for name in group}
     assert placed_names == set(devices) | set(caps)
 
     library = gdstk.Library("lepdithersar", unit=1e-6, precision=1e-9)
@@ -215,36 +215,32 @@ def main():
     content_right = max(upper_end, lower_end) - DEVICE_GAP
     inset = RING_MARGIN + TAP + RING_MARGIN + 1.03
     well_left, well_right = content_left - inset, content_right + inset
-    bottom_tap_x = content_right + RING_MARGIN + TAP / 2
-    channel.add(bottom_tap_x, "bottom", "tap", "upper")
-    guard_tap_x = well_right - 0.315
-    channel.add(guard_tap_x, "vdda", "tap", "upper")
+    channel.add(content_right + RING_MARGIN + TAP / 2, "bottom", "tap", "upper")
+    channel.add(well_right - 0.315, "vdda", "tap", "upper")
 
-    # substrate devices on vssa beside the deep n-well
-    cursor = well_right + 0.8 - 1.1
-    upper_substrate, upper_end = place_row(channel, devices, UPPER[1], "upper", cursor)
-    lower_substrate, lower_end = place_row(channel, devices, LOWER[1], "lower", cursor, caps)
-    substrate_tap_x = free_x(channel, max(upper_end, lower_end) + TAP / 2, "vssa", "tap", "upper")
-    channel.add(substrate_tap_x, "vssa", "tap", "upper")
+    # beside it the bootstrap capacitor, and the substrate devices between two vssa tap columns
+    upper_cap, cap_end = place_row(channel, devices, UPPER[1], "upper", well_right + 0.5, caps)
+    substrate_taps = [free_x(channel, well_right + 0.4 + 0.3 + TAP / 2, "vssa", "tap", "lower")]
+    channel.add(substrate_taps[0], "vssa", "tap", "lower")
+    lower_substrate, lower_end = place_row(channel, devices, LOWER[1], "lower",
+                                           substrate_taps[0] + TAP / 2 + 0.1, caps)
+    substrate_taps.append(free_x(channel, lower_end + TAP / 2, "vssa", "tap", "lower"))
+    channel.add(substrate_taps[1], "vssa", "tap", "lower")
+    substrate_tap_x = substrate_taps[1]
 
-    # n-wells: top over the channel, vdda under it
-    nwell_left = max(well_right + 4.5, substrate_tap_x + TAP / 2 + 1.0)
-    cursor = nwell_left + 0.3 - 1.1
-    upper_nwell, upper_end = place_row(channel, devices, UPPER[2], "upper", cursor)
-    lower_nwell, lower_end = place_row(channel, devices, LOWER[2], "lower", cursor)
-    top_tap_x = free_x(channel, upper_end + TAP / 2, "top", "column", "upper")
-    top_tap = channel.add(top_tap_x, "top", "column", "upper")
-    vdda_tap_x = free_x(channel, lower_end + TAP / 2, "vdda", "column", "lower")
-    vdda_tap = channel.add(vdda_tap_x, "vdda", "column", "lower")
-
-    # capacitors: bootstrap over the channel, the small ones under it
-    cap_left = max(top_tap_x, vdda_tap_x) + TAP / 2 + 0.3 + 1.5
-    boot = caps["xboot"]
-    boot_bottom_x = free_x(channel, cap_left + 1.0, boot["bottom"], "met3", "upper")
-    boot_bottom = channel.add(boot_bottom_x, boot["bottom"], "met3", "upper")
-    boot_top_x = free_x(channel, boot_bottom_x + 2.0, boot["top"], "met4", "upper")
-    boot_top = channel.add(boot_top_x, boot["top"], "met4", "upper")
-    small, _ = place_row(channel, devices, SMALL_CAPS, "lower", cap_left - 0.14, caps)
+    # n-wells 4.5 um from the deep n-well: top over the channel, vdda under it, each with its
+    # tap column and then its capacitor
+    nwells = []
+    for row, left, side in ((UPPER, cap_end - CAP_GAP + 0.3, "upper"),
+                            (LOWER, substrate_tap_x + TAP / 2 + 1.0, "lower")):
+        nwell_left = max(well_right + 4.5, left)
+        group, end = place_row(channel, devices, row[2], side, nwell_left + 0.3 - 1.1)
+        net = group[0]["device"]["body"]
+        tap_x = free_x(channel, end + TAP / 2, net, "column", side)
+        stub = channel.add(tap_x, net, "column", side)
+        cap_group, _ = place_row(channel, devices, row[3], side, tap_x + TAP / 2 + 1.0, caps)
+        nwells.append(dict(group=group, left=nwell_left, tap_x=tap_x, stub=stub, side=side,
+                           caps=cap_group))
 
     cell_left = well_left - 0.4 - 0.6
     for net in PORT_TRACKS:
@@ -254,9 +250,9 @@ def main():
     # device rows
     upper_y = 1.0
     lower_y = channel.bottom - 1.0
-    tops = {}
-    for group, side in ((upper_well + upper_substrate + upper_nwell, "upper"),
-                        (lower_well + lower_substrate + lower_nwell, "lower")):
+    rows = ((upper_well + nwells[0]["group"], "upper"),
+            (lower_well + lower_substrate + nwells[1]["group"], "lower"))
+    for group, side in rows:
         for placed in group:
             if "cap" in placed:
                 continue
@@ -287,40 +283,41 @@ def main():
         canvas.rect("met1", x - 0.2, upper_y + placed["top"] - 0.1, x + 0.2, out_y)
         canvas.label("met1", device["drain"], x, out_y - 0.2)
 
-    # substrate tap column through the channel
+    # substrate tap columns up into the channel
     substrate_low = lower_y - max(p["top"] for p in lower_substrate if "top" in p) - 0.2
-    substrate_high = upper_y + max(p["top"] for p in upper_substrate) + 0.2
-    tap_strip(canvas, "p", substrate_tap_x - TAP / 2, substrate_low, substrate_tap_x + TAP / 2,
-              substrate_high)
+    for x in substrate_taps:
+        tap_strip(canvas, "p", x - TAP / 2, substrate_low, x + TAP / 2, -0.1)
 
-    # n-wells with a tap column each
-    nwell_right = []
-    for group, stub, tap_x, side in ((upper_nwell, top_tap, top_tap_x, "upper"),
-                                     (lower_nwell, vdda_tap, vdda_tap_x, "lower")):
-        height = max(p["top"] for p in group)
-        if side == "upper":
+    # n-wells with their tap columns
+    for nwell in nwells:
+        height = max(p["top"] for p in nwell["group"])
+        if nwell["side"] == "upper":
             low, high = upper_y - 0.3, upper_y + height + 0.3
-            stub["origin"] = low + 0.5
+            nwell["stub"]["origin"] = low + 0.5
         else:
             low, high = lower_y - height - 0.3, lower_y + 0.3
-            stub["origin"] = high - 0.5
+            nwell["stub"]["origin"] = high - 0.5
+        tap_x = nwell["tap_x"]
         tap_strip(canvas, "n", tap_x - TAP / 2, low + 0.2, tap_x + TAP / 2, high - 0.2)
-        right = tap_x + TAP / 2 + 0.3
-        canvas.rect("nwell", nwell_left, low, right, high)
-        nwell_right.append(right)
+        canvas.rect("nwell", nwell["left"], low, tap_x + TAP / 2 + 0.3, high)
 
-    # bootstrap capacitor, its bottom plate toward the channel
-    boot_y = 1.6
-    plate = mim_cap(canvas, cap_left, boot_y, boot["w"], boot["l"])
-    boot_bottom["origin"] = boot_y - 0.14
-    boot_top["origin"] = plate[1] + 0.3
-    for placed in small + [p for p in lower_substrate if "cap" in p]:
-        cap, x = placed["cap"], placed["x"]
-        plate_stub, top_stub = placed["stubs"]
-        y = channel.bottom - 1.6 - cap["l"]
-        box = mim_cap(canvas, x, y, cap["w"], cap["l"])
-        plate_stub["origin"] = y + cap["l"] + 0.14
-        top_stub["origin"] = box[3] - 0.3
+    # capacitors, 1.6 um from the channel
+    upper_caps = upper_cap + nwells[0]["caps"]
+    lower_caps = [p for p in lower_substrate if "cap" in p] + nwells[1]["caps"]
+    for group, side in ((upper_caps, "upper"), (lower_caps, "lower")):
+        for placed in group:
+            cap, x = placed["cap"], placed["x"]
+            plate_stub, top_stub = placed["stubs"]
+            if side == "upper":
+                y = 1.6
+                box = mim_cap(canvas, x, y, cap["w"], cap["l"])
+                plate_stub["origin"] = y - 0.14
+                top_stub["origin"] = box[1] + 0.3
+            else:
+                y = channel.bottom - 1.6 - cap["l"]
+                box = mim_cap(canvas, x, y, cap["w"], cap["l"])
+                plate_stub["origin"] = y + cap["l"] + 0.14
+                top_stub["origin"] = box[3] - 0.3
 
     channel.draw(canvas)
     for net in PORT_TRACKS:
