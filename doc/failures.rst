@@ -420,3 +420,32 @@ Bits 6 to 3 heavy on the extracted DAC, 24 extended codes missing
    Every bit now carries 1.198 fF to 1.206 fF a unit, the model reads the weights within 0.02 LSB, and extended_enob 12.01 bits at tt.
    The sheet adds about 1.5 fF a unit from the bottom nets to vssa, which the drivers and samplers carry (b9 settles in 28.4 ns at tt against 27.3 ns).
 
+
+Sampler layout
+--------------
+
+Figures are from sampler_switch on the extracted sampler (`signoff sim signoff/sampler.toml sampler_switch --corner CORNER`) unless the schematic is named.
+
+Phase edges past the rails through the channel
+   Cause: phi_s and phi_sb ran on neighbouring met2 tracks for about 50 um, 5.9 fF between them in each sampler.
+   At ff_hot phi_s rose to 2.066 V and fell to -0.052 V (1.980 V and -0.003 V on the schematic), and max_stress_v read 2.064 V.
+   Fix: the vdda track between the two phases, after which phi_s stays within 1.992 V and -0.010 V.
+
+Starved nodes driven past the rails by their neighbours
+   Cause: in the first track order starve ran between guard and top (2.2 fF and 2.4 fF), and max_stress_v read 1.948 V at tt against 1.832 V on the schematic with its estimates.
+   With starve moved, pstarve ran beside it (2.6 fF), and the jump of starve at the start of track pushed pstarve 83 mV above vdda at ff_hot (max_stress_v 2.063 V).
+   Fix: each hold capacitor beside its own starved device, so that the tracks of starve and pstarve share no length, and an empty row between them and release.
+
+Substrate devices too far from a substrate tap
+   Cause: with the bootstrap capacitor moved beside the switch well, the first substrate nfets lay more than 15 um from the only vssa tap column (Magic LU.2), because the taps of the isolated p-well do not count.
+   Fix: a vssa tap column on each side of the substrate devices.
+
+Smaller rule errors while drawing
+   A tap column's mcon sat where its li had not begun (ct.4), two stubs of one net 0.3 um apart put their via1s 0.15 um apart (via.2), hold capacitors 0.4 um apart broke capm.2a, capm.2b and Magic's 1.34 um from a MiM plate to unrelated met3 (capm.11), and the first pfet of an n-well had its poly contact 0.165 um from a vssa tap column (licon.14, psdm.1).
+   Fixes: the stub mcon 0.5 um into the column, stubs of one net either coincide or keep the full pitch, 1.6 um between capacitor plates, and the n-well 1 um past the tap column.
+
+boosted_stress_v above 1.98 V at ff_hot (open)
+   The pass device and the guard rest at exactly vdda - vssa in hold: the pass device has control at top (vdda) and its drain on the gate at vssa, and the guard has its gate on vdda with the gate node and bottom at vssa.
+   At ff_hot that is 1.97999 V, and at the fall of phi_sb the gate, guard and bottom nodes dip 10 mV to 24 mV below vssa (charge from the turning-off reset and the clamp), so any edge crosses the limit, as it does for max_stress_v.
+   sampler_switch reads 2.003 V at ff_hot (switches 1.853 V, pass device 1.990 V, guard 2.003 V), 1.832 V at tt and 1.663 V at ss_cold.
+   The schematic reads 2.002 V at ff_hot with its estimates and 2.000 V without them, so the layout neither causes nor can cure it.
