@@ -13,7 +13,7 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/layout/dac.gds build/layout/nonoverlap.gds
+layout: build/layout/dac.gds build/layout/nonoverlap.gds build/layout/sampler.gds
 
 cells/dac.spice: cells/dac.py
 	$(PYTHON) cells/dac.py
@@ -23,6 +23,9 @@ build/layout/dac.gds: layout/dac.py layout/kit.py cells/dac.spice | python
 
 build/layout/nonoverlap.gds: layout/nonoverlap.py layout/kit.py cells/nonoverlap.spice | python
 	$(PYTHON) layout/nonoverlap.py
+
+build/layout/sampler.gds: layout/sampler.py layout/kit.py cells/sampler.spice | python
+	$(PYTHON) layout/sampler.py
 
 # packages of the tests, the layout script and the plots
 python: build/python.stamp

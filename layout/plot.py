@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # layer, datatype, fill colour; vias and implants are left out to keep the picture readable
 SHOWN = [
+    (64, 18, 0xd9d2e9, "dnwell"),
     (64, 20, 0x9fc5e8, "nwell"),
-    (64, 18, 0xc8b4e0, "dnwell"),
     (65, 20, 0x38a838, "diff"),
     (66, 20, 0xd03030, "poly"),
     (68, 20, 0x3060e0, "met1"),
