@@ -21,6 +21,9 @@ cells/dac.spice: cells/dac.py
 build/layout/dac.gds: layout/dac.py cells/dac.spice | python
 	$(PYTHON) layout/dac.py
 
+build/layout/comparator_strongarm.gds build/layout/comparator_latch.gds &: layout/comparator.py layout/kit.py cells/comparator.spice | python
+	$(PYTHON) layout/comparator.py
+
 # packages of the tests, the layout script and the plots
 python: build/python.stamp
 

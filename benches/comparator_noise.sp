@@ -12,6 +12,10 @@ comparator input noise, estimate from .noise at the integration phase
 .include ../cells/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* the extracted core, its pins held by the inductors, stalls the first transient step at the
+* default tolerance (timestep too small), so tighten it as the delay bench does
+.option reltol=1e-5
+
 .param vcm = 0.91
 .param xdrop = 0.3
 

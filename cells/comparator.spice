@@ -45,16 +45,9 @@ xpreoutp outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xprexp xp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprexn xn clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cwoutp outp vssa 1f
-cwoutn outn vssa 1f
-cwxp xp vssa 1f
-cwxn xn vssa 1f
-cwtail tail vssa 1f
 .ends comparator_strongarm
 
-.subckt comparator inp inn clk comp vdda vssa
-xcore inp inn clk outp outn xp xn vdda vssa comparator_strongarm
+.subckt comparator_latch outp outn comp vdda vssa
 
 * output inverters
 * the strongarm outputs drive these and nothing else. a latch gate on them loads the
@@ -80,12 +73,16 @@ xresetp2 q qb mid2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xoutn comp qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xoutp comp qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cwsetp setp vssa 0.5f
-cwsetn setn vssa 0.5f
-cwq q vssa 0.5f
-cwqb qb vssa 0.5f
-cwcomp comp vssa 1f
+.ends comparator_latch
+
+.subckt comparator inp inn clk comp vdda vssa
+xcore inp inn clk outp outn xp xn vdda vssa comparator_strongarm
+xlatch outp outn comp vdda vssa comparator_latch
+
+* wire loads, estimated
+* the parent is not drawn as a whole, so the wires to the inputs and between core and latch stay estimates
 cwinp inp vssa 1f
 cwinn inn vssa 1f
+cwoutp outp vssa 0.5f
+cwoutn outn vssa 0.5f
 .ends comparator

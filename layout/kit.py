@@ -132,3 +132,29 @@ def read_subckt(text, name):
         else:
             instances.append(dict(name=words[0], nets=plain[1:-1], cell=plain[-1]))
     return ports, devices, caps, instances
+
+
+class Transposed:
+    """A view of a canvas with x and y exchanged, so that the shapes above draw fingers along y."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.canvas.rect(layer, y1, x1, y2, x2)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, y, x, size)
+
+
+def tap_row(canvas, left, right, low, high, implant):
+    """A tap strip with its implant, licons, li and mcons, under a met1 rail drawn by the caller."""
+    canvas.rect("tap", left, low, right, high)
+    canvas.rect(implant, left - 0.125, low - 0.125, right + 0.125, high + 0.125)
+    middle = (low + high) / 2
+    count = int((right - left - 0.4) // 0.6) + 1
+    for k in range(count):
+        x = left + 0.2 + 0.6 * k
+        canvas.square("licon", x + 0.085, middle, 0.17)
+        canvas.square("mcon", x + 0.085, middle, 0.17)
+    canvas.rect("li", left + 0.12, middle - 0.085, left + 0.2 + 0.6 * (count - 1) + 0.25, middle + 0.085)
