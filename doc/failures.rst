@@ -420,3 +420,37 @@ Bits 6 to 3 heavy on the extracted DAC, 24 extended codes missing
    Every bit now carries 1.198 fF to 1.206 fF a unit, the model reads the weights within 0.02 LSB, and extended_enob 12.01 bits at tt.
    The sheet adds about 1.5 fF a unit from the bottom nets to vssa, which the drivers and samplers carry (b9 settles in 28.4 ns at tt against 27.3 ns).
 
+
+Comparator layout
+-----------------
+
+Figures in this section are from `signoff sim signoff/comparator.toml comparator_delay` on the extracted core and latch, nominal devices.
+
+LVS found the pair's sources and drains open
+   Cause: the met1 strips from the tail row and the x rows stopped 0.1 um from the diffusion edge, short of the contact rows' met1, which the kit's contact row starts 0.195 um in.
+   Fix: the strips overlap the contact rows by 0.4 um.
+
+capm.2b and capm.11 between the integration caps
+   Cause: the two bottom plates lay 0.92 um apart and the x node's met3 landing 1.11 um from a plate, against 1.2 um between bottom plates and 1.34 um from a MiM plate to unrelated met3.
+   Fix: the caps 1.6 um apart and the landing 1.8 um out from the capm edge.
+
+Offset of -0.16 mV at ff_hot from the output nodes
+   Cause: the cross-coupled gates were reached by two met2 bars at different heights between the nmos and pmos rows, first with outp nearer the pmos row and then with a crossing where outp dipped to met1 under outn over the n-well.
+   Either way outp carried about 0.1 fF more than outn, and the schematic moves 1.1 mV for every fF on outp at ff_hot.
+   The clk bar over the pmos gates also passed over the middle and coupled 0.012 fF more to outp.
+   Fix: outn low and outp high without a crossing, between two vdda met2 shields, the n-well edge above both bars, and the clk bar in two halves over the precharge gates only.
+   The core's outp and outn now differ by at most 0.0024 fF to any net (vdda) and 0.0033 fF in all.
+
+Latch cell loaded outp 0.075 fF more than outn
+   Cause: in a plain row the outp inverter stood between the NOR latch and the output buffer and coupled to q, qb and setn, while the outn inverter stood at the row's end.
+   Fix: the latch cell mirrors about its middle, inverters at both ends and the output buffer on the axis, and outn and outp carry equal capacitance to every net.
+
+Offset of +0.04 mV from the input crossing
+   Cause: where inp and inn cross at the axis, inn hopped to met3 and picked up 0.065 fF more clk than inp.
+   A hop to met1 balanced clk but coupled inn 0.13 fF more to the tail.
+   Fix: the tail and its pull-down take a gate contact on both sides, inn hops to met1 over a short span, and a vssa guard (met2 from dummy to dummy, met1 under the crossing) lies between the input bars and the tail.
+   clk reaches inp and inn within 0.002 fF, and the offset reads -0.020, -0.016 and -0.020 mV at tt, ss_cold and ff_hot.
+
+comparator_noise stopped at its first step on the extracted core
+   Cause: at the default reltol, the frozen core with its pins held by 1 H inductors failed with "timestep too small" at 2e-16 s.
+   Fix: reltol 1e-5 in the deck, as in comparator_delay, which reads 85.4 uV at tt and 128.3 uV at ff_hot on the extracted core.

@@ -1,4 +1,7 @@
-"""Render build/layout/dac.gds to doc/dac_layout.png; runs under KLayout's Python ($PYTHON_EXE)."""
+"""Render a GDS (build/layout/dac.gds unless named) to a PNG (doc/dac_layout.png unless named).
+
+Runs under KLayout's Python ($PYTHON_EXE): plot.py [GDS PNG].
+"""
 
 import sys
 from pathlib import Path
@@ -44,4 +47,4 @@ def main(gds=ROOT / "build" / "layout" / "dac.gds", png=ROOT / "doc" / "dac_layo
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*(Path(argument).resolve() for argument in sys.argv[1:3])))
