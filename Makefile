@@ -13,7 +13,8 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-layout: build/layout/dac.gds build/layout/nonoverlap.gds build/layout/sampler.gds
+layout: build/layout/dac.gds build/layout/nonoverlap.gds build/layout/sampler.gds \
+  build/layout/comparator_strongarm.gds build/layout/comparator_latch.gds
 
 cells/dac.spice: cells/dac.py
 	$(PYTHON) cells/dac.py
@@ -26,6 +27,9 @@ build/layout/nonoverlap.gds: layout/nonoverlap.py layout/kit.py cells/nonoverlap
 
 build/layout/sampler.gds: layout/sampler.py layout/kit.py cells/sampler.spice | python
 	$(PYTHON) layout/sampler.py
+
+build/layout/comparator_strongarm.gds build/layout/comparator_latch.gds &: layout/comparator.py layout/kit.py cells/comparator.spice | python
+	$(PYTHON) layout/comparator.py
 
 # packages of the tests, the layout script and the plots
 python: build/python.stamp
