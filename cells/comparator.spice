@@ -27,9 +27,10 @@ xkickp clk inp clk vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd
 xkickn clk inn clk vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration caps
-* sized for the input noise at ff_hot, most of the decision energy goes here
-xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* sized for the input noise at ff_hot, most of the decision energy goes here. 120 fF with the
+* drawn core's 13 fF of wiring on xp and xn gives the 133 fF that the schematic was sized with.
+xcapxp xp vssa sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xcapxn xn vssa sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * cross-coupled pair, outn falls when inp wins
 * minimum size, regeneration is short next to the integration

@@ -14,12 +14,11 @@ OUTPUT = ROOT / "build" / "layout" / "nonoverlap.gds"
 RAILS = ("vdda", "vssa")
 PORTS = ("track", "convert", "clk", "phi_t", "phi_tb", "phi_s", "phi_sb", "en", "clk_cmp")
 
-# heights, from the vssa rail up
+# heights, from the vssa rail up; the met3 tracks run between the two rows, so that every met2
+# line from a contact to its track is short
 VSSA = (0.0, 0.6)
 PTAP = (0.09, 0.51)
 NMOS = 1.3
-NWELL = 3.4
-PMOS = 4.3
 VDDA_GAP = 0.9
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.34
@@ -80,13 +79,13 @@ def groups_of(devices):
     return groups
 
 
-def draw(canvas, groups, vdda):
+def draw(canvas, groups, pmos, vdda):
     """Each group in a slot of its own, n groups on the lower row and p groups on the upper."""
     pins, x = [], 0.6
     for group in groups:
         is_p = "pfet" in group["model"]
         rail = "vdda" if is_p else "vssa"
-        shapes = column_mos(canvas, x, PMOS if is_p else NMOS, group["width"], group["gates"],
+        shapes = column_mos(canvas, x, pmos if is_p else NMOS, group["width"], group["gates"],
                             group["nodes"], group["model"], pad_below=is_p, rails=RAILS,
                             implant=False)
         for node, column_x, low, high in shapes["contacts"]:
@@ -129,17 +128,23 @@ def main():
     text = (ROOT / "cells" / "nonoverlap.spice").read_text()
     devices = flatten(text, "nonoverlap")
     groups = groups_of(devices)
-    top_of_pmos = PMOS + max(d["w"] for d in devices if "pfet" in d["model"])
+    n_top = NMOS + max(d["w"] for d in devices if "nfet" in d["model"])
+    p_width = max(d["w"] for d in devices if "pfet" in d["model"])
+
+    # tracks first, from the slots alone
+    pins, right = draw(Canvas(gdstk.Cell("scratch")), groups, 10.0, (20.0, 20.6))
+    spans, assigned, count = tracks(pins)
+    channel = n_top + 0.36 + 0.165 + 0.47
+    pmos = snap(channel + TRACK_PITCH * (count - 1) + 0.995)
+    top_of_pmos = pmos + p_width
     vdda = (top_of_pmos + VDDA_GAP, top_of_pmos + VDDA_GAP + 0.6)
     ntap = (vdda[0] + 0.09, vdda[1] - 0.09)
 
     library = gdstk.Library("lepdithersar", unit=1e-6, precision=1e-9)
     top = library.new_cell("nonoverlap")
     canvas = Canvas(top)
-    pins, right = draw(canvas, groups, vdda)
+    pins, right = draw(canvas, groups, pmos, vdda)
     right += 0.6
-    spans, assigned, count = tracks(pins)
-    channel = vdda[1] + 1.2
 
     for net, (low, high) in spans.items():
         y = channel + TRACK_PITCH * assigned[net]
@@ -150,13 +155,14 @@ def main():
         track_y = channel + TRACK_PITCH * assigned[net]
         canvas.square("via1", x, y, 0.15)
         canvas.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        canvas.rect("met2", x - 0.14, y - 0.16, x + 0.14, track_y + 0.185)
+        low, high = sorted((y, track_y))
+        canvas.rect("met2", x - 0.14, low - 0.185, x + 0.14, high + 0.185)
         canvas.square("via2", x, track_y, 0.2)
 
     # rails, taps and wells
     canvas.rect("met1", 0, VSSA[0], right, VSSA[1])
     canvas.rect("met1", 0, vdda[0], right, vdda[1])
-    canvas.rect("nwell", 0, NWELL, right, vdda[1] + 0.4)
+    canvas.rect("nwell", 0, pmos - 1.0, right, vdda[1] + 0.4)
     for (low, high), implant in ((PTAP, "psdm"), (ntap, "nsdm")):
         canvas.rect("tap", 0.2, low, right - 0.2, high)
         canvas.rect(implant, 0.075, low - 0.125, right - 0.075, high + 0.125)
@@ -166,9 +172,8 @@ def main():
             canvas.square("licon", 0.485 + 0.6 * k, middle, 0.17)
             canvas.square("mcon", 0.485 + 0.6 * k, middle, 0.17)
         canvas.rect("li", 0.32, middle - 0.085, 0.4 + 0.6 * (count_taps - 1) + 0.25, middle + 0.085)
-    n_top = NMOS + max(d["w"] for d in devices if "nfet" in d["model"])
     canvas.rect("nsdm", 0.3, NMOS - 0.125, right - 0.3, n_top + 0.125)
-    canvas.rect("psdm", 0.3, PMOS - 0.125, right - 0.3, top_of_pmos + 0.125)
+    canvas.rect("psdm", 0.3, pmos - 0.125, right - 0.3, top_of_pmos + 0.125)
     canvas.label("met1", "vssa", 1.0, sum(VSSA) / 2)
     canvas.label("met1", "vdda", 1.0, sum(vdda) / 2)
 

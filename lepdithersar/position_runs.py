@@ -105,6 +105,7 @@ def deck(position, x_lsb, header, netlist, pdk_root, root):
         f"lepdithersar position run, {position.name}",
         f".include {header}",
         f".include {netlist}",
+        spice.parent_cells(),
         f".include {root}/cells/lepdithersar.spice",
         f".include {spice.kit_cells(pdk_root)}",
         f".include {root}/benches/clock.spice",

@@ -1,6 +1,7 @@
 """Decks of the command benches, run in the sign-off's folder."""
 
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,6 +29,15 @@ def root_variable(root):
     return [".control", f'setcs ROOT = "{root}"', ".endc"]
 
 
+def parent_cells():
+    """The comparator over its two drawn leaves, which the sign-off's netlist does not hold."""
+    path = Path(__file__).resolve().parent.parent / "cells" / "comparator.spice"
+    found = re.search(r"^\.subckt comparator .*?^\.ends comparator$", path.read_text(), re.M | re.S)
+    if not found:
+        raise RunLogError(f"{path}: no subcircuit comparator")
+    return found.group(0)
+
+
 def block_deck(title, header, netlist, pdk_root, root, body):
     """A block's run: models, the listed cells, the kit's logic cells, then the body file."""
     return "\n".join([
@@ -35,6 +45,7 @@ def block_deck(title, header, netlist, pdk_root, root, body):
         *root_variable(root),
         f".include {header}",
         f".include {netlist}",
+        parent_cells(),
         f".include {kit_cells(pdk_root)}",
         f".include {body}",
         ".end",
@@ -50,6 +61,7 @@ def converter_deck(title, header, netlist, pdk_root, root, lines):
         *root_variable(root),
         f".include {header}",
         f".include {netlist}",
+        parent_cells(),
         f".include {root}/cells/lepdithersar.spice",
         f".include {kit_cells(pdk_root)}",
         f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
