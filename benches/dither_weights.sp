@@ -79,15 +79,7 @@ xbuf_d1 d1_in vssd vssd vddd vddd d1 sky130_fd_sc_hd__buf_2
 xbuf_d0 d0_in vssd vssd vddd vddd d0 sky130_fd_sc_hd__buf_2
 
 xdac top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bn9 bn8 bn7 bn6 bn5 bn4
-+ up_p9 down_p9 up_n9 down_n9 up_p8 down_p8 up_n8 down_n8 up_p7 down_p7 up_n7 down_n7
-+ up_p6 down_p6 up_n6 down_n6 up_p5 down_p5 up_n5 down_n5 up_p4 down_p4 up_n4 down_n4
-+ level_p3 level_n3 b2_inv b2_buf b1_inv b1_buf b0_inv b0_buf d2_inv d2_buf d1_inv d1_buf d0_inv d0_buf
-+ phi_t phi_tb vref vdda vssa dac
-xdac_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0 en
-+ up_p9 down_p9 up_n9 down_n9 up_p8 down_p8 up_n8 down_n8 up_p7 down_p7 up_n7 down_n7
-+ up_p6 down_p6 up_n6 down_n6 up_p5 down_p5 up_n5 down_n5 up_p4 down_p4 up_n4 down_n4
-+ level_p3 level_n3 b2_inv b2_buf b1_inv b1_buf b0_inv b0_buf d2_inv d2_buf d1_inv d1_buf d0_inv d0_buf
-+ vref vdda vssa dac_logic
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d2 d1 d0 en phi_t phi_tb vref vdda vssa dac
 
 * next stages: the comparator, idle in reset, and the two samplers
 xclk_idle vssd vssd vssd vddd vddd clk_idle sky130_fd_sc_hd__buf_2

@@ -40,7 +40,7 @@ LSB = [
 ]
 
 UNIT_SIDE = 3
-LOGIC_CELLS = ("dac_inv", "dac_nand2", "dac_nor2")
+MINIMUM = dict(w=0.42, l=0.15)
 
 # lsb_x load in units, for a bridge of 1 + cp/63 units. it is set on the extracted dac by
 # lsb_section_ratio rather than counted, because the fringe of the bridge and of the bit-3 unit
@@ -69,36 +69,57 @@ def bridge_side():
     return round((math.sqrt(area) - 0.15) / 0.005) * 0.005
 
 
-def gates():
-    minimum = dict(w=0.42, l=0.15)
-    return "\n".join([
-        "* pre-driver gates at minimum size, the largest load being en into twelve gates",
-        ".subckt dac_inv a y vdda vssa",
-        mos("xp", "y", "a", "vdda", "vdda", PFET, **minimum),
-        mos("xn", "y", "a", "vssa", "vssa", NFET, **minimum),
-        ".ends",
-        "",
-        ".subckt dac_nand2 a b y vdda vssa",
-        mos("xpa", "y", "a", "vdda", "vdda", PFET, **minimum),
-        mos("xpb", "y", "b", "vdda", "vdda", PFET, **minimum),
-        mos("xna", "y", "a", "mid", "vssa", NFET, **minimum),
-        mos("xnb", "mid", "b", "vssa", "vssa", NFET, **minimum),
-        ".ends",
-        "",
-        ".subckt dac_nor2 a b y vdda vssa",
-        mos("xpa", "mid", "a", "vdda", "vdda", PFET, **minimum),
-        mos("xpb", "y", "b", "mid", "vdda", PFET, **minimum),
-        mos("xna", "y", "a", "vssa", "vssa", NFET, **minimum),
-        mos("xnb", "y", "b", "vssa", "vssa", NFET, **minimum),
-        ".ends",
-    ])
-
-
-def input_stage(bit):
+def inverter(name, a, y, supply="vdda"):
     return [
-        f"xinv_{bit} {bit} {bit}_inv vdda vssa dac_inv",
-        f"xbuf_{bit} {bit}_inv {bit}_buf vdda vssa dac_inv",
+        mos(f"{name}_p", y, a, supply, supply, PFET, **MINIMUM),
+        mos(f"{name}_n", y, a, "vssa", "vssa", NFET, **MINIMUM),
     ]
+
+
+def nand2(name, a, b, y, supply="vdda"):
+    mid = f"{name[1:]}_mid"
+    return [
+        mos(f"{name}_pa", y, a, supply, supply, PFET, **MINIMUM),
+        mos(f"{name}_pb", y, b, supply, supply, PFET, **MINIMUM),
+        mos(f"{name}_na", y, a, mid, "vssa", NFET, **MINIMUM),
+        mos(f"{name}_nb", mid, b, "vssa", "vssa", NFET, **MINIMUM),
+    ]
+
+
+def nor2(name, a, b, y, supply="vdda"):
+    mid = f"{name[1:]}_mid"
+    return [
+        mos(f"{name}_pa", mid, a, supply, supply, PFET, **MINIMUM),
+        mos(f"{name}_pb", y, b, mid, supply, PFET, **MINIMUM),
+        mos(f"{name}_na", y, a, "vssa", "vssa", NFET, **MINIMUM),
+        mos(f"{name}_nb", y, b, "vssa", "vssa", NFET, **MINIMUM),
+    ]
+
+
+GATE_DEVICES = {"inv": inverter, "nand2": nand2, "nor2": nor2}
+
+
+def logic():
+    """Every pre-driver gate as name, kind, inputs, output and pmos supply, in netlist order."""
+    gates = []
+
+    def stage(bit):
+        gates.append((f"xinv_{bit}", "inv", [bit], f"{bit}_inv", "vdda"))
+        gates.append((f"xbuf_{bit}", "inv", [f"{bit}_inv"], f"{bit}_buf", "vdda"))
+
+    stage("en")
+    for bit, _, sampled, _, _ in MSB:
+        stage(f"b{bit}")
+        if sampled:
+            for side, level in (("p", f"b{bit}_buf"), ("n", f"b{bit}_inv")):
+                gates.append((f"xgate_up_{side}{bit}", "nand2", ["en_buf", level], f"up_{side}{bit}", "vdda"))
+                gates.append((f"xgate_down_{side}{bit}", "nor2", ["en_inv", level], f"down_{side}{bit}", "vref"))
+        else:
+            gates.append((f"xgate_p{bit}", "nor2", [f"b{bit}_buf", "en_inv"], f"level_p{bit}", "vdda"))
+            gates.append((f"xgate_n{bit}", "nand2", ["en_buf", f"b{bit}_inv"], f"level_n{bit}", "vdda"))
+    for bit, *_ in LSB:
+        stage(bit)
+    return gates
 
 
 def tristate_driver(side, bit, level, wp, wn):
@@ -107,8 +128,6 @@ def tristate_driver(side, bit, level, wp, wn):
     # plate tracks the input. the pull-down's nor runs from vref, so that both devices have
     # 1.2 V of gate drive and their ratio holds over the supply.
     return [
-        f"xgate_up_{side}{bit} en_buf {level} up_{side}{bit} vdda vssa dac_nand2",
-        f"xgate_down_{side}{bit} en_inv {level} down_{side}{bit} vref vssa dac_nor2",
         mos(f"xup_{side}{bit}", net, f"up_{side}{bit}", "vref", "vdda", PFET_LVT, wp, 0.5),
         mos(f"xdown_{side}{bit}", net, f"down_{side}{bit}", "vssa", "vssa", NFET, wn, DOWN_LENGTH.get(bit, 0.15)),
     ]
@@ -122,10 +141,7 @@ def driver(name, net, gate, up, down):
 
 
 def dac():
-    lines = ["xinv_en en en_inv vdda vssa dac_inv",
-             "xbuf_en en_inv en_buf vdda vssa dac_inv", ""]
-
-    lines += [
+    lines = [
         "* top plate and lsb node reset",
         "* top: hvt, because a top plate reaches 1.5 V in conversion while the gate sits at vdda,",
         "* 1.62 V at least, and a standard device leaks there. 4 um gives about 15 kohm on 2.6 pF",
@@ -147,7 +163,6 @@ def dac():
     ]
     for bit, count, sampled, wp, wn in MSB:
         lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
-        lines += input_stage(f"b{bit}")
         if sampled:
             lines += tristate_driver("p", bit, f"b{bit}_buf", wp, wn)
             lines += tristate_driver("n", bit, f"b{bit}_inv", wp, wn)
@@ -155,8 +170,6 @@ def dac():
             lines += [
                 "* in track bit 3 takes the state opposite to D = 512 (p side at vref), which",
                 "* cancels the track charge of the lsb section and centres the range on code 512",
-                f"xgate_p{bit} b{bit}_buf en_inv level_p{bit} vdda vssa dac_nor2",
-                f"xgate_n{bit} en_buf b{bit}_inv level_n{bit} vdda vssa dac_nand2",
             ]
             lines += driver(f"p{bit}", f"bp{bit}", f"level_p{bit}", (wp, 0.35), (wn, 0.15))
             lines += driver(f"n{bit}", f"bn{bit}", f"level_n{bit}", (wp, 0.35), (wn, 0.15))
@@ -178,14 +191,27 @@ def dac():
     for bit, name, label, count, up, down in LSB:
         net_p, net_n = (f"bp{bit[1]}", f"bn{bit[1]}") if bit.startswith("b") else (f"{name}_p", f"{name}_n")
         lines.append(f"* {label}, {count} unit{'s' if count > 1 else ''}")
-        lines += input_stage(bit)
         lines += driver(f"{name}_p", net_p, f"{bit}_inv", up, down)
         lines += driver(f"{name}_n", net_n, f"{bit}_buf", up, down)
         lines += units(f"xc_{name}_p", "lsb_p", net_p, count)
         lines += units(f"xc_{name}_n", "lsb_n", net_n, count)
         lines.append("")
 
-    return split(lines)
+    lines += [
+        "* pre-drivers",
+        "* bit and enable buffers, and the nand and nor gates of each bottom-plate switch, all at",
+        "* minimum size, the largest load being en into twelve gates. the nors of bits 9 to 4 run",
+        "* from vref, their wells included.",
+    ]
+    for name, kind, inputs, output, supply in logic():
+        lines += GATE_DEVICES[kind](name, *inputs, output, supply)
+
+    ports = ["top_p", "top_n"]
+    ports += [f"bp{bit}" for bit, _, sampled, _, _ in MSB if sampled]
+    ports += [f"bn{bit}" for bit, _, sampled, _, _ in MSB if sampled]
+    ports += [f"b{bit}" for bit in range(9, -1, -1)] + ["d2", "d1", "d0", "en"]
+    ports += ["phi_t", "phi_tb", "vref", "vdda", "vssa"]
+    return "\n".join([wrap(".subckt dac", ports)] + lines + [".ends"])
 
 
 def wrap(head, words, width=96):
@@ -197,45 +223,9 @@ def wrap(head, words, width=96):
     return "\n".join(rows)
 
 
-def split(lines):
-    """The gates stay schematic in dac_logic, the devices and caps are drawn in dac."""
-    logic, drawn = [], []
-    for line in lines:
-        words = line.split()
-        if words and words[-1] in LOGIC_CELLS:
-            logic.append(words)
-        else:
-            drawn.append(line)
-
-    def nets(entries):
-        return [net for words in entries for net in words[1:-1]]
-
-    drawn_nets = set(net for line in drawn if line and not line.startswith("*")
-                     for net in line.split()[1:5])
-    inputs = [f"b{bit}" for bit in range(9, -1, -1)] + ["d2", "d1", "d0", "en"]
-    shared = list(dict.fromkeys(net for net in nets(logic) if net in drawn_nets))
-    shared = [net for net in shared if net not in ("vref", "vdda", "vssa")]
-
-    ports = ["top_p", "top_n"]
-    ports += [f"bp{bit}" for bit, _, sampled, _, _ in MSB if sampled]
-    ports += [f"bn{bit}" for bit, _, sampled, _, _ in MSB if sampled]
-    ports += shared + ["phi_t", "phi_tb", "vref", "vdda", "vssa"]
-    text = [wrap(".subckt dac_logic", inputs + shared + ["vref", "vdda", "vssa"])]
-    text += ["* bit and enable buffers, and the nand and nor pre-drivers of each bottom-plate switch"]
-    text += [" ".join(words) for words in logic]
-    text += [".ends", "", wrap(".subckt dac", ports)]
-    text += drawn
-    while text[-1] == "":
-        text.pop()
-    text.append(".ends")
-    return "\n".join(text)
-
-
 def main():
     text = "\n".join([
         "* generated by cells/dac.py, edit that and run it again",
-        "",
-        gates(),
         "",
         dac(),
         "",

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import gdstk
 
-from kit import (CONTACT_ROW, Canvas, contact_row, gate_contact, read_subckt, snap,
-                 transistor, via_array)
+from kit import (CONTACT_ROW, GATE_TIER, Canvas, contact_row, gate_contact, gate_tier,
+                 logic_gate, read_subckt, snap, transistor, via_array)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "dac.gds"
@@ -32,13 +32,21 @@ RESET_OFFSET = 0.6
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
 
+# channel of met1 tracks under the driver row, one track for each bit's pair of nets (the p side's
+# left of the middle, the n side's right of it) and one each for en_inv and en_buf
+TRACK_STEP = 0.5
+PAIR_PITCH = 2.36
+
 
 def load_netlist():
     spec = importlib.util.spec_from_file_location("dac_generator", ROOT / "cells" / "dac.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     ports, devices, caps, _ = read_subckt(generator.dac(), "dac")
-    return devices, caps, set(ports), generator.UNIT_SIDE
+    gates = generator.logic()
+    names = {gate[0] for gate in gates}
+    drivers = [d for d in devices if d["name"].rsplit("_", 1)[0] not in names]
+    return drivers, gates, caps, set(ports), generator.UNIT_SIDE
 
 
 # unit
@@ -297,8 +305,7 @@ def driver_slice(canvas, rows, pair, out_x, target_y):
         if net == "phi_tb":
             canvas.square("via1", pad, sum(rows.phi) / 2, 0.15)
             canvas.rect("met1", pad - 0.16, rows.phi[0], pad + 0.16, rows.phi[1])
-        else:
-            canvas.label("met2", net, pad, 0.2)
+    return {net: pad for net, (pad, _) in lines.items() if net != "phi_tb"}
 
 
 def vssa_tie(canvas, rows, x, target_y):
@@ -347,6 +354,101 @@ def place_slices(slices, gaps, left_limit):
     return placed
 
 
+# pre-drivers
+
+class Logic:
+    """The gates under the driver row: a channel from y = 0 down, then two tiers of gates.
+
+    The upper tier runs from vdda and holds the nands, the bit-3 gates and the bit and enable
+    buffers, the lower one runs from vref and holds the nors of bits 9 to 4, and both share the
+    vssa rail between them. A gate sits under its driver's gate line, so that its output rises
+    straight into it, and the buffers sit in the middle, between the p and n sides.
+    """
+
+    def __init__(self, gates):
+        self.gates = {gate[3]: gate for gate in gates}
+        self.stages = [gate[2][0] for gate in gates if gate[0].startswith("xinv_")]
+        # the lsb section's nets come down from gate lines, so theirs are the upper tracks
+        order = [stage for stage in self.stages if stage in ("b2", "b1", "b0") or stage.startswith("d")]
+        order += [stage for stage in self.stages if stage not in order and stage != "en"]
+        self.track = {}
+        for k, stage in enumerate(order):
+            for net in (f"{stage}_inv", f"{stage}_buf"):
+                self.track[net] = -0.6 - TRACK_STEP * k
+        for k, net in enumerate(("en_inv", "en_buf")):
+            self.track[net] = -0.6 - TRACK_STEP * (len(order) + k)
+        self.upper = min(self.track.values()) - 0.6
+        self.lower = self.upper - 2 * GATE_TIER
+        self.bottom = self.lower - 0.4
+        self.pins = []
+
+    def under_slices(self, canvas, lines, ports):
+        """Gates under the gate lines of one side, and the lines down into the channel."""
+        for net, pad in lines.items():
+            if net in ports:
+                canvas.rect("met2", pad - 0.15, self.bottom, pad + 0.15, 0)
+                canvas.label("met2", net, pad, self.bottom + 0.15)
+                continue
+            name, kind, inputs, output, supply = self.gates[net]
+            if kind == "inv":
+                self.pins.append((net, canvas.x(pad), 0))
+                continue
+            # the vref nors below, extending right, the rest above, extending left
+            edge, down, toward = (self.lower, False, 1) if supply == "vref" else (self.upper, True, -1)
+            pins = logic_gate(canvas, kind, pad, toward, edge, down)
+            canvas.rect("met2", pad - 0.15, pins["out"][1] - 0.16, pad + 0.15, 0)
+            for pin, input_net in zip(("a", "b"), inputs):
+                self.pins.append((input_net, *pins[pin]))
+
+    def middle(self, canvas, axis):
+        """Bit and enable buffers in pairs about the axis, inputs down to the lower edge."""
+        left = axis - (PAIR_PITCH * len(self.stages) - 0.27) / 2 + 0.145
+        for k, stage in enumerate(self.stages):
+            # the pair's first output lies on the side of the channel where its net goes
+            inverted_left = all(x < axis for net, x, _ in self.pins if net == f"{stage}_inv")
+            x = left + PAIR_PITCH * k
+            pins = logic_gate(canvas, "inverters", x if inverted_left else x + 1.8,
+                              1 if inverted_left else -1, self.upper, True)
+            x_in, y_in = pins["in"]
+            canvas.rect("met2", x_in - 0.13, self.bottom, x_in + 0.13, y_in + 0.16)
+            canvas.label("met2", stage, x_in, self.bottom + 0.15)
+            self.pins.append((f"{stage}_inv", *pins["out"]))
+            self.pins.append((f"{stage}_buf", *pins["second"]))
+
+    def channel(self, canvas):
+        """Met1 tracks, and met2 from each pin up to its track (or down from a gate line)."""
+        spans = {}
+        for net, x, y in self.pins:
+            track = self.track[net]
+            if y == 0:
+                canvas.rect("met2", x - 0.15, track - 0.16, x + 0.15, 0)
+            else:
+                canvas.rect("met2", x - 0.13, y - 0.16, x + 0.13, track + 0.16)
+            canvas.square("via1", x, track, 0.15)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            track = self.track[net]
+            for other, (other_low, other_high) in spans.items():
+                if other != net and self.track[other] == track:
+                    assert high + 0.6 < other_low or other_high + 0.6 < low, (net, other)
+            canvas.rect("met1", low - 0.2, track - 0.14, high + 0.2, track + 0.14)
+
+    def rails(self, canvas, rows, left, right):
+        """Both tiers, and met2 straps at each end up to the driver row's rails."""
+        gate_tier(canvas, left, right, self.upper, True)
+        gate_tier(canvas, left, right, self.lower, False)
+        straps = [(0.5, sum(rows.vdda) / 2, self.upper - 0.3),
+                  (2.7, sum(rows.vref) / 2, self.lower + 0.3),
+                  (3.7, sum(rows.vssa) / 2, self.upper - GATE_TIER)]
+        for offset, high, low in straps:
+            for x in (left + offset, right - offset):
+                canvas.rect("met2", x - 0.25, low - 0.3, x + 0.25, high + 0.3)
+                for y in (high, low):
+                    for dy in (-0.16, 0.16):
+                        canvas.square("via1", x, y + dy, 0.15)
+
+
 # wiring
 
 def buses(canvas, nets, top, left, right, inner_right, labelled):
@@ -361,7 +463,7 @@ def buses(canvas, nets, top, left, right, inner_right, labelled):
     return y
 
 
-def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
+def drive_side(canvas, rows, logic, devices, caps, ports, unit, dummy, side, geometry):
     top_net, lsb_net = f"top_{side}", f"lsb_{side}"
     counts = {}
     for cap in caps:
@@ -398,6 +500,7 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
         slices.append((reset, *slice_width(pairs[reset]), [outside]))
         gaps = spare_gaps + array.all_gaps() + [outside]
         placed = place_slices(slices, gaps, min(gaps) - 2.5)
+        gate_lines = {}
         for net, gap in placed:
             if net == "vssa":
                 vssa_tie(canvas, rows, gap, bus_y["vssa"] - 0.05)
@@ -408,14 +511,15 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
                 # lowest ring gap, because a bar across the buses couples every bottom net to
                 # the top plate
                 stack = bus_top - BUS_WIDTH / 2
-                driver_slice(canvas, rows, pairs[net], gap, stack + 0.2)
+                gate_lines.update(driver_slice(canvas, rows, pairs[net], gap, stack + 0.2))
                 canvas.square("via2", gap, stack, 0.2)
                 canvas.rect("met3", gap - 0.25, stack - 0.25, gap + 0.25, stack + 0.25)
                 canvas.square("via3", gap, stack, 0.2)
                 array.side_entry(canvas, gap, stack - 0.3)
                 continue
-            driver_slice(canvas, rows, pairs[net], gap, bus_y[net] - 0.05)
+            gate_lines.update(driver_slice(canvas, rows, pairs[net], gap, bus_y[net] - 0.05))
             canvas.square("via2", gap, bus_y[net] - 0.25, 0.2)
+        logic.under_slices(canvas, gate_lines, ports)
 
     # bridge: lsb_x on capm, top_x on the plate, joined to each mesh across the rings
     centre_y = lsb.y(4) + 3.65
@@ -448,7 +552,7 @@ def drive_side(canvas, rows, devices, caps, ports, unit, dummy, side, geometry):
 
 
 def main():
-    devices, caps, ports, side = load_netlist()
+    devices, gates, caps, ports, side = load_netlist()
     bridge = max(cap["w"] for cap in caps if cap["bottom"].startswith("top_"))
     rows = Rows(devices)
 
@@ -467,11 +571,15 @@ def main():
     msb_right = geometry["msb_left"] + 17 * PITCH_X + side
     axis = msb_right + 1.5
 
+    logic = Logic(gates)
     for name, mirror in (("p", None), ("n", axis)):
         canvas = Canvas(top, mirror)
-        drive_side(canvas, rows, [d for d in devices if side_of(d) == name],
+        drive_side(canvas, rows, logic, [d for d in devices if side_of(d) == name],
                    caps, ports, unit, dummy, name, geometry)
     rails(Canvas(top), rows, -PITCH_X - 2.5, 2 * axis + PITCH_X + 2.5)
+    logic.middle(Canvas(top), axis)
+    logic.channel(Canvas(top))
+    logic.rails(Canvas(top), rows, -PITCH_X - 2.5, 2 * axis + PITCH_X + 2.5)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)

@@ -198,3 +198,120 @@ def column_mos(canvas, x0, y0, width, gates, nodes, model, pad_below=False, rail
     if marker:
         canvas.rect(marker, x0 - 0.18, y0 - 0.18, x + 0.18, y0 + width + 0.18)
     return dict(contacts=contacts, gates=gate_pads, right=x)
+
+
+# rows of minimum gates with vertical polys
+
+GATE_COLUMN = 0.45
+GATE_TIER = 3.11
+GATE_DEPTHS = dict(tap=(0.09, 0.51), pdiff=(0.91, 1.33), p_row=1.12, pad=1.705, well=1.6,
+                   ndiff=(2.08, 2.5), n_row=2.29, ptap=(2.9, 3.32))
+
+# contact of each column on the p and n rows, and the nets of the two polys, output at column 0.
+# "join" is the output again, reached by met1 along that row.
+GATE_KINDS = {
+    "nand2": dict(p=("out", "supply", "join"), n=("out", None, "ground"), polys=("a", "b")),
+    "nor2": dict(p=("out", None, "supply"), n=("out", "ground", "join"), polys=("b", "a")),
+    "inverters": dict(p=("out", "supply", "second"), n=("out", "ground", "second"),
+                      polys=("in", "jump")),
+}
+
+
+def gate_tier(canvas, left, right, edge, down):
+    """Supply rail with its ntap and well at edge, and the ground rail with its ptap GATE_TIER away.
+
+    The row grows down from edge, or up with down false, so that two tiers can share the ground
+    rail. Met1 rails are 0.6 um wide.
+    """
+    def at(depth):
+        return edge - depth if down else edge + depth
+
+    canvas.rect("met1", left, at(0), right, at(0.6))
+    canvas.rect("met1", left, at(GATE_TIER - 0.3), right, at(GATE_TIER + 0.3))
+    canvas.rect("nwell", left, at(-0.1), right, at(GATE_DEPTHS["well"]))
+    canvas.rect("psdm", left, at(GATE_DEPTHS["pdiff"][0] - 0.125), right, at(GATE_DEPTHS["pdiff"][1] + 0.125))
+    canvas.rect("nsdm", left, at(GATE_DEPTHS["ndiff"][0] - 0.125), right, at(GATE_DEPTHS["ndiff"][1] + 0.125))
+    for (low, high), implant in ((GATE_DEPTHS["tap"], "nsdm"), (GATE_DEPTHS["ptap"], "psdm")):
+        canvas.rect("tap", left + 0.2, at(low), right - 0.2, at(high))
+        canvas.rect(implant, left + 0.075, at(low - 0.125), right - 0.075, at(high + 0.125))
+        middle = at((low + high) / 2)
+        count = int((right - left - 0.8) // 0.6) + 1
+        for k in range(count):
+            x = left + 0.4 + 0.6 * k
+            canvas.square("licon", x + 0.085, middle, 0.17)
+            canvas.square("mcon", x + 0.085, middle, 0.17)
+        canvas.rect("li", left + 0.32, middle - 0.085, left + 0.4 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+
+
+def logic_gate(canvas, kind, x, toward, edge, down):
+    """A minimum nand2, nor2 or inverter pair (GATE_KINDS) in a gate_tier row.
+
+    Three contact columns 0.9 um apart run from the output column at x in the direction toward.
+    Returns via1 centres: the input pads (a, b or in) and the output on the upper contact row (out,
+    and second for the pair, whose second inverter takes the first one's output). Met2 is left to
+    the caller.
+    """
+    def at(depth):
+        return edge - depth if down else edge + depth
+
+    shape = GATE_KINDS[kind]
+    columns = [x + toward * 2 * GATE_COLUMN * k for k in range(3)]
+    polys = [x + toward * GATE_COLUMN * (2 * k + 1) for k in range(2)]
+    rows = dict(p=GATE_DEPTHS["p_row"], n=GATE_DEPTHS["n_row"])
+    upper, lower = ("p", "n") if down else ("n", "p")
+    low, high = min(columns), max(columns)
+    for span in (GATE_DEPTHS["pdiff"], GATE_DEPTHS["ndiff"]):
+        canvas.rect("diff", low - 0.145, at(span[0]), high + 0.145, at(span[1]))
+
+    pins = {}
+    pad = at(GATE_DEPTHS["pad"])
+    for px, net in zip(polys, shape["polys"]):
+        canvas.rect("poly", px - 0.075, at(GATE_DEPTHS["pdiff"][0] - 0.13), px + 0.075,
+                    at(GATE_DEPTHS["ndiff"][1] + 0.13))
+        canvas.rect("poly", px - 0.135, pad - 0.165, px + 0.135, pad + 0.165)
+        canvas.square("npc", px, pad, 0.37)
+        canvas.square("licon", px, pad, 0.17)
+        canvas.rect("li", px - 0.085, pad - 0.165, px + 0.085, pad + 0.165)
+        canvas.square("mcon", px, pad, 0.17)
+        canvas.rect("met1", px - 0.16, pad - 0.145, px + 0.16, pad + 0.145)
+        if net != "jump":
+            canvas.square("via1", px, pad, 0.15)
+            pins[net] = (canvas.x(px), pad)
+
+    def via(column, row):
+        y = at(rows[row])
+        canvas.square("mcon", column, y, 0.17)
+        canvas.rect("met1", column - 0.16, y - 0.145, column + 0.16, y + 0.145)
+
+    for row, roles in (("p", shape["p"]), ("n", shape["n"])):
+        y = at(rows[row])
+        for column, role in zip(columns, roles):
+            if role is None:
+                continue
+            canvas.square("licon", column, y, 0.17)
+            canvas.rect("li", column - 0.085, y - 0.165, column + 0.085, y + 0.165)
+            if role == "supply":
+                canvas.rect("li", column - 0.085, y, column + 0.085, at(sum(GATE_DEPTHS["tap"]) / 2))
+            elif role == "ground":
+                canvas.rect("li", column - 0.085, y, column + 0.085, at(sum(GATE_DEPTHS["ptap"]) / 2))
+            elif role == "join":
+                via(columns[0], row)
+                via(column, row)
+                canvas.rect("met1", low - 0.115, y - 0.145, high + 0.115, y + 0.145)
+
+    # outputs strapped in li from the p row to the n row, via1 on the upper row
+    for column, name in ((columns[0], "out"), (columns[2], "second")):
+        if name in shape["p"]:
+            canvas.rect("li", column - 0.085, at(rows["p"] - 0.165), column + 0.085, at(rows["n"] + 0.165))
+            via(column, upper)
+            canvas.square("via1", column, at(rows[upper]), 0.15)
+            pins[name] = (canvas.x(column), at(rows[upper]))
+
+    # the pair's first output reaches the second input along the lower row
+    if kind == "inverters":
+        via(columns[0], lower)
+        y = at(rows[lower])
+        jump = polys[1]
+        canvas.rect("met1", min(columns[0], jump) - 0.145, y - 0.145, max(columns[0], jump) + 0.145, y + 0.145)
+        canvas.rect("met1", jump - 0.145, min(y, pad), jump + 0.145, max(y, pad))
+    return pins
