@@ -66,3 +66,11 @@ def test_decks_at_once_read_from_the_environment(monkeypatch):
         monkeypatch.setenv("LEPDITHERSAR_CARRY_DECKS", text)
         with pytest.raises(RunLogError):
             spice.decks_at_once("LEPDITHERSAR_CARRY_DECKS")
+
+
+def test_parent_comparator_over_its_drawn_leaves():
+    text = spice.parent_cells()
+    assert text.startswith(".subckt comparator inp inn clk comp vdda vssa")
+    assert text.endswith(".ends comparator")
+    assert "comparator_strongarm" in text and "comparator_latch" in text
+    assert ".subckt comparator_strongarm" not in text
