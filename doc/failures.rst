@@ -435,5 +435,24 @@ Smaller rule errors while drawing
 boosted_stress_v above 1.98 V at ff_hot (open)
    The pass device and the guard rest at exactly vdda - vssa in hold: the pass device has control at top (vdda) and its drain on the gate at vssa, and the guard has its gate on vdda with the gate node and bottom at vssa.
    At ff_hot that is 1.97999 V, and at the fall of phi_sb the gate, guard and bottom nodes dip 10 mV to 24 mV below vssa (charge from the turning-off reset and the clamp), so any edge crosses the limit, as it does for max_stress_v.
-   sampler_switch reads 2.003 V at ff_hot (switches 1.853 V, pass device 1.990 V, guard 2.003 V), 1.832 V at tt and 1.663 V at ss_cold.
+   sampler_switch reads 2.005 V at ff_hot (switches 1.852 V, pass device 1.991 V, guard 2.005 V), 1.834 V at tt and 1.664 V at ss_cold.
    The schematic reads 2.002 V at ff_hot with its estimates and 2.000 V without them, so the layout neither causes nor can cure it.
+   Three attempts are recorded in doc/attempts/sampler_boosted_stress_1.rst to sampler_boosted_stress_3.rst.
+   The row is met only when top rests below vdda at ff_hot, which costs leakage through a weak feed, and the cost was judged too high.
+
+Leakage divider for the guard gates slow to settle
+   Cause: high, held below vdda by a diode-connected pfet and an off nfet, runs on leakage alone and had not settled 45 us after the supply ramp.
+   It sat 0.01 V to 0.15 V below vdda at ff_hot on the schematic and 0.22 V to 0.36 V on the extracted cell, where the weaker guards slowed the turn-off from 0.51 ns to 0.64 ns.
+   Fix: a shorter diode (l=0.5), a wider sink (w=1) and 10 um x 10 um of capacitor to vdda, after which high stayed 0.11 V to 0.20 V below vdda and off_delay_ns read 0.56 ns.
+
+Weak feed lifted past vdda
+   Cause: at the start of track, top returned charge through the charger into feed, which only a 20 um pfet ties to vdda, and lifted it 55 mV above vdda at ff_hot (max_stress_v 2.035 V).
+   Fix: a 5 um x 5 um capacitor from feed to vdda, after which max_stress_v read 2.005 V.
+
+Bootstrap capacitor empty at the first track at ss_cold
+   Cause: the 20 um feed charged the bootstrap capacitor to only 1.14 V of 1.62 V in the 2 us between the supply ramp and the first track, so boot_ready_pct read 70 %.
+   Fix: the feed at l=8, which reads 99.6 %.
+
+One tap column for a wide n-well
+   Cause: with five devices in the vdda n-well, the first p-diffusion lay more than 15 um from the tap column at the far end (Magic LU.3).
+   Not fixed, because the design was not kept. A tap column at each end of the well would cure it.
