@@ -7,6 +7,9 @@
 * the codes by up to 13 LSB13, and with chgtol tight enough to hold them it costs 1.6 times as
 * much, so against a reference at ten times tighter tolerance these settings stay the cheapest.
 .options klu reltol=5e-5 vntol=1e-7 abstol=1e-13
+* 10 fA/V from every node to ground. with the extracted sampler, klu otherwise fails to converge
+* at some step, first at 1 ps in the position runs, and the leak is far below any junction's
+.options rshunt=1e14
 
 .include clock.spice
 .param frame={14*tclk}

@@ -3,6 +3,8 @@
 * convert_in, b9_in .. b0_in and d2_in .. d0_in
 
 .options klu reltol=5e-6 vntol=1e-8 abstol=1e-14
+* as in the converter fixture, 10 fA/V from every node to ground for klu with the extracted sampler
+.options rshunt=1e14
 .csparam supply={vdd}
 
 * supplies

@@ -30,10 +30,13 @@ FRAMES = {"dc_codes": 127.2 / 14}
 
 
 def dac_alone(text):
-    """The configuration with every [[cell]] entry but the DAC's left out."""
+    """The configuration with the layout of every cell but the DAC left out."""
     blocks = re.split(r"(?m)^(?=\[\[)", text)
-    kept = [block for block in blocks
-            if not block.startswith("[[cell]]") or re.search(r'(?m)^name = "dac"$', block)]
+    kept = []
+    for block in blocks:
+        if block.startswith("[[cell]]") and not re.search(r'(?m)^name = "dac"$', block):
+            block = re.sub(r'(?m)^(layout|parasitics) = .*\n', "", block)
+        kept.append(block)
     return "".join(kept)
 
 

@@ -13,21 +13,22 @@ The analog blocks are hand-written SPICE on the kit's devices, the conversion lo
                                    +--> [dac] -------+           +-> [comparator] -> comp -> [sar_logic] -> code[12:0], done
  vinn -> [sampler n] -> bn9..bn4 --+   ^     ^       +-> top_n --+    StrongARM + SR  ^          ^  mode, rst_n, clk
                                        |     | vref                    clk_cmp        |          |
-                                       |     +-- [dac_logic] <-- b9..b0, d2..d0 <-- sc_hd buffers <---+
+                                       |     +-- b9..b0, d2..d0, en <-- sc_hd buffers <-----------+
  clk ---------------------------> [nonoverlap] <-- track, convert <-- sc_hd buffers
                                    phi_t, phi_tb -> dac top and lsb resets
-                                   phi_s, phi_sb -> samplers ; en -> dac_logic ; clk_cmp -> comparator
+                                   phi_s, phi_sb -> samplers ; en -> dac ; clk_cmp -> comparator
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| sampler | cells/sampler.spice | bootstrapped NMOS switch, one per side, six switches on one boosted gate |
-| nonoverlap | cells/nonoverlap.spice | reset, sample and driver-enable phases in order, comparator clock |
-| dac | cells/dac.spice (written by cells/dac.py), drawn by layout/dac.py | split array of 3 um cap_mim_m3_1 units, bridge, dither weights, bottom-plate drivers, top and lsb resets |
-| dac_logic | cells/dac.spice (written by cells/dac.py) | pre-driver gates of the DAC drivers, schematic; the pull-down gates of bits 9 to 4 run from vref |
-| comparator | cells/comparator.spice | StrongARM latch with a tail pull-down in reset and kick cancellers on its inputs, and an SR latch |
-| sar_logic | rtl/sar_logic.sv | 14-clock frames, SAR register, four-pass dither search, output register |
-| top | cells/lepdithersar.spice | the logic in d_cosim, the kit buffers and the analog core lepdithersar_core (the four blocks and their wiring); the testbench includes the leaf cells |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| sampler | cells/sampler.spice | layout/sampler.py | bootstrapped NMOS switch, one per side, six switches on one boosted gate, in a deep n-well |
+| nonoverlap | cells/nonoverlap.spice | layout/nonoverlap.py | reset, sample and driver-enable phases in order, comparator clock |
+| dac | cells/dac.spice (written by cells/dac.py) | layout/dac.py | split array of 3 um cap_mim_m3_1 units, bridge, dither weights, bottom-plate drivers and their pre-driver gates, top and lsb resets; the pull-down gates of bits 9 to 4 run from vref |
+| comparator_strongarm | cells/comparator.spice | layout/comparator.py | StrongARM latch with a tail pull-down in reset and kick cancellers on its inputs |
+| comparator_latch | cells/comparator.spice | layout/comparator.py | output inverters, SR latch and output buffer |
+| comparator | cells/comparator.spice | | the two leaves and the estimated wires between them, not drawn as a whole |
+| sar_logic | rtl/sar_logic.sv | flow/run.py | 14-clock frames, SAR register, four-pass dither search, output register |
+| top | cells/lepdithersar.spice | | the logic in d_cosim, the kit buffers and the analog core lepdithersar_core (the blocks and estimated wires between them); the testbench includes the leaf cells |
 
 No block is a feedback amplifier and none is self-biased: the comparator is clocked, and every switch and driver is set by the phases or the logic.
 So no stability or start-up row applies.
@@ -146,21 +147,41 @@ The flow's own LVS is not used, because its make lvs fails as installed.
 
 ## Layout
 
-The DAC is drawn by layout/dac.py, a gdstk script that reads the devices and capacitors of cells/dac.spice and writes build/layout/dac.gds, which is not committed.
-The script draws the unit capacitor, the arrays and the wiring, and the driver and reset transistors with its own device functions rather than the kit's generators.
-Each side has an MSB array of 16 by 8 units, common-centroid in its columns, inside a ring of dummy units with both plates on vssa, and an LSB sub-array of 8 by 8 units with a ring of its own and the bridge beside it.
-No top_x wire crosses an LSB-section bottom net.
-The driver row lies under the arrays, with one straight wire from each driver up to its bit's bus.
+Every analog leaf cell is drawn by a short gdstk script of its own in layout/, which reads the devices of the cell's schematic and writes build/layout/CELL.gds (not committed).
+The scripts draw the devices, contacts and straight wires themselves, with no router and no generator library, and share the layers, the snapping, the contact rows and the device shapes through layout/kit.py.
+`make layout` draws them all, and `$PYTHON_EXE layout/plot.py GDS PNG [WIDTH]` makes the pictures in doc/.
+
+| Cell | Size (um) | Drawn as |
+|---|---|---|
+| dac | 276.8 x 84.6 | each side an MSB array of 16 by 8 units, common-centroid in its columns, and an LSB array of 8 by 8 units with the bridge beside it, each in a ring of dummy units; the drivers in a row under the arrays, and the pre-driver gates in two tiers under them (vdda gates above, the vref NORs below) with a met1 channel of the buffered bits and en |
+| comparator_strongarm | 23.4 x 27.7 | mirror-symmetric about one axis: the input pair as two interleaved islands (ABAB) with a dummy finger at each end, the tail and its pull-down on the axis, xp and xn, outp and outn and the integration caps as mirror images, clk equally far from inp and inn |
+| comparator_latch | 18.4 x 6.3 | mirrored about its middle, the output inverters at the ends and the output buffer on the axis, so that outp and outn see equal loads |
+| sampler | 62.4 x 30.1 | the six switches with their vin side common, in a deep n-well on vdda with its guard ring, the bootstrap capacitor beside them, the top and vdda n-wells apart, one met2 channel between the device rows |
+| nonoverlap | 128.6 x 11.0 | one slot a gate, n devices below and p devices above a channel of met3 tracks, phi_s and phi_sb on tracks of equal length |
+
+In the DAC no top_x wire crosses an LSB-section bottom net.
 The bottom-plate tracks run up the columns in met1 under a vssa met2 sheet that is cut only around each unit's via pad, and the top-plate mesh has a met4 bar down every gap between columns, beside the ring too.
 Every unit then carries the same fringe to its top plate, 1.198 fF to 1.206 fF, and the model reads every bit weight within 0.02 LSB of its ideal (doc/failures.rst has the two layouts before).
-The pre-driver gates stay schematic in their own cell, dac_logic, which cells/dac.py writes beside dac.
-The DAC measures 276.8 um by 69.7 um (19,301 um2) and holds 380 units, 180 dummies and two bridges.
 
 ![DAC layout](doc/dac_layout.png)
 
-`signoff run signoff/dac.toml` judges the drawn DAC alone: DRC in KLayout and in Magic, LVS in netgen, and dither_weights.eighth_ratio on the extracted netlist at the three corners with 8 fixed-seed samples each.
-signoff/lepdithersar.toml carries the layout key of the DAC as well, so every converter testbench and dither_weights simulate the extracted DAC.
-The bridge is sized from the extraction (cells/dac.py), and the plot is made by `$PYTHON_EXE layout/plot.py` after `make layout`.
+![Comparator core](doc/comparator_layout.png) ![Sampler](doc/sampler_layout.png)
+
+![Phase generator](doc/nonoverlap_layout.png)
+
+Each drawn cell has a configuration of kind analog that judges it alone: DRC in KLayout and in Magic, LVS in netgen, a C-only extraction and one row on the extracted cell at the three corners.
+
+| Configuration | Cells | Row |
+|---|---|---|
+| signoff/dac.toml | dac | dither_eighth within 0.65 to 1.35, 8 fixed-seed samples a corner |
+| signoff/comparator.toml | comparator_strongarm, comparator_latch | comparator_offset, the systematic offset without mismatch, within +-0.3 mV |
+| signoff/sampler.toml | sampler | sampler_ron at most 300 ohm |
+| signoff/nonoverlap.toml | nonoverlap | sample_gap at least 2 ns |
+
+signoff/lepdithersar.toml carries the layout key of every drawn cell, so every converter testbench, the model's block runs, the position runs and model_agreement simulate the extracted core.
+The wires between the blocks, in cells/lepdithersar.spice and the parent comparator, stay estimates.
+The comparator is two leaf cells under a hierarchical parent, because the model's threshold run and comparator_noise freeze the StrongARM core alone for .noise, and the sign-off writes a drawn cell as one flat subcircuit.
+The command benches write the parent into their decks (lepdithersar.spice.parent_cells), since the sign-off's netlist holds only the leaves.
 
 ## Verification
 
