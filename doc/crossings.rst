@@ -57,15 +57,16 @@ Running
     make crossings
 
 This runs ``signoff run crossings/crossings.toml -j 3 --out build/crossings`` and leaves the table in build/crossings/spec/table.md and every value in build/crossings/spec/values.csv.
-The run takes about 7 minutes on three cores.
+The run took 4 minutes on three cores beside other simulations.
 The target ends in SIGNOFF FAIL while sampler_stress is missed, as below.
 
 Results
 -------
 
 Every figure comes from nominal devices without mismatch.
-The DAC is its extracted layout (build/layout/dac.gds, capacitance only), and the sampler, phase generator and comparator are schematics with estimated wire loads.
-All figures below come from one run of ``make crossings``.
+Every cell is its extracted layout (capacitance only), the DAC with its pre-driver gates, the sampler, the phase generator and the two comparator cells.
+The sign-off of kind models labels its rows "on the schematic" and its values.csv "schematic" even so, while the netlists it simulates (cells.spice in each run's folder) hold the extracted cells.
+All figures below come from one run of ``make crossings`` on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -83,72 +84,72 @@ All figures below come from one run of ``make crossings``.
    * - sampler_switch
      - ron_max_ohm
      - 300 ohm max
-     - 50.9
-     - 46.6
-     - 18.0
-     - 25.7
-     - 34.1
-     - 36.8
+     - 62.4
+     - 48.6
+     - 23.1
+     - 29.5
+     - 40.4
+     - 37.1
      - met
    * - sampler_switch
      - max_stress_v
      - 1.98 V max
-     - 1.651
-     - 1.665
-     - 2.014
-     - 2.017
-     - 1.643
-     - 2.010
-     - missed at every 1.98 V crossing
+     - 1.664
+     - 1.653
+     - 2.026
+     - 2.039
+     - 1.666
+     - 2.018
+     - missed at ff_cold_high, ss_cold_high, ff_hot_rc_high
    * - nonoverlap_timing
      - sample_gap_ns
      - 2 ns min
-     - 18.4
-     - 14.3
-     - 7.96
-     - 9.90
-     - 18.4
-     - 9.18
+     - 25.2
+     - 19.4
+     - 10.81
+     - 13.42
+     - 25.7
+     - 12.51
      - met
    * - nonoverlap_timing
      - enable_gap_ns
      - 2 ns min
-     - 18.4
-     - 14.3
-     - 7.80
-     - 9.69
-     - 18.0
-     - 9.31
+     - 25.0
+     - 19.2
+     - 10.31
+     - 13.12
+     - 24.8
+     - 12.57
      - met
    * - nonoverlap_timing
      - release_gap_ns
      - 2 ns min
-     - 18.7
-     - 14.5
-     - 7.97
-     - 9.91
-     - 18.4
-     - 9.48
+     - 25.0
+     - 19.2
+     - 10.54
+     - 13.21
+     - 24.9
+     - 12.63
      - met
    * - comparator_delay
      - decision_ns
      - 50 ns max
-     - 21.0
-     - 11.2
-     - 7.01
-     - 13.6
-     - 13.9
-     - 11.4
+     - 22.8
+     - 12.2
+     - 7.88
+     - 15.2
+     - 15.8
+     - 12.2
      - met
    * - comparator_delay
      - input_cap_ff
      - 30 fF max
-     - 27.0
-     - 28.0
-     - 28.4
-     - 27.5
-     - 27.5
-     - 28.0
+     - 23.1
+     - 23.7
+     - 24.1
+     - 23.5
+     - 23.5
+     - 23.7
      - met
    * - comparator_delay
      - wrong_decisions
@@ -163,76 +164,75 @@ All figures below come from one run of ``make crossings``.
    * - dither_weights
      - half_ratio
      - 0.65 to 1.35
-     - 1.002
-     - 1.003
-     - 1.003
-     - 1.002
-     - 1.003
-     - 1.002
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
      - met
    * - dither_weights
      - quarter_ratio
      - 0.65 to 1.35
-     - 1.003
-     - 1.005
-     - 1.005
-     - 1.003
-     - 1.005
-     - 1.003
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
      - met
    * - dither_weights
      - eighth_ratio
      - 0.65 to 1.35
-     - 1.011
-     - 1.015
-     - 1.015
-     - 1.011
-     - 1.015
-     - 1.011
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
      - met
    * - dither_weights
      - lsb_section_ratio
      - 0.99 to 1.01
-     - 1.0037
-     - 0.9954
-     - 0.9954
-     - 1.0037
-     - 0.9953
-     - 1.0038
+     - 1.0035
+     - 0.9941
+     - 0.9942
+     - 1.0035
+     - 0.9941
+     - 1.0035
      - met
    * - dither_weights
      - settle_ns
      - 300 ns max
-     - 47.7
+     - 41.9
+     - 24.8
+     - 19.4
      - 40.5
-     - 13.6
-     - 43.4
-     - 30.7
-     - 23.6
+     - 30.6
+     - 29.3
      - met
    * - track_leak
      - error_mv
      - 0.3 mV max
-     - 0.001
-     - 0.038
+     - 0.002
+     - 0.067
      - 0.000
      - 0.000
      - 0.000
-     - 0.000
+     - 0.002
      - met
 
 Sampler stress at 1.98 V
 ------------------------
 
-sampler_stress is also missed at ff_hot (2.011 V), and the same mechanism sets the three missed crossings, all at a 1.98 V supply.
-The limit equals the highest supply, and several sampler devices rest with their terminals on vdda and vssa: the starved inverter of the release node, the bottom resets, the clamp, and the bootstrap capacitor, which is charged to vdda.
+sampler_stress is also missed at ff_hot (2.017 V on the extracted sampler), and the same mechanism sets the three missed crossings, all at a 1.98 V supply.
+The limit equals the highest supply, and several sampler devices rest with their terminals on vdda and vssa: the starved inverter of the release node, the bottom resets, the clamp, the pass device, the guard and the bootstrap capacitor, which is charged to vdda.
 Each of these sits exactly at the limit when the circuit is quiet, so the row can be met only if no node ever moves past a rail.
 Every phase edge moves some node 10 mV to 40 mV past a rail.
-The largest excursion is at the start of track, when the rising gate couples the control node 42 mV above vdda before the kick pulls it down, so control stands 2.011 V above the bottom node at ff_hot.
 A few hundred picoseconds later the switches close onto plates left at 0 V, and the bottom node follows the input pin 19 mV below vssa.
 The 1 ohm supply resistors of the testbench alone move vdda against vssa to 1.9803 V during the edges.
-The devices at the boosted voltage see at most 1.87 V.
-At 1.62 V the largest stress is 1.665 V.
+The six switches see at most 1.85 V, and the pass device and the guard rest at vdda - vssa like the others (sampler_boosted_stress in signoff/lepdithersar.toml).
+At 1.62 V the largest stress is 1.666 V.
 
 Track leak
 ----------

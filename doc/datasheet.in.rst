@@ -85,14 +85,15 @@ Electrical characteristics
 {run}
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
-The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
-The model rows come from the Python model, whose bit weights, comparator threshold and noise come from block runs of the extracted DAC and the comparator schematic at the same corner and sample.
+Every analog leaf cell is drawn and extracted (capacitance only), and every transistor bench simulates the extracted cells it holds, so the Source column reads extracted for each of them.
+The wires between the blocks, in the converter top and the parent comparator, are estimates.
+The model rows come from the Python model, whose bit weights, comparator threshold and noise come from block runs of the extracted DAC and the extracted comparator core at the same corner and sample.
 Comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 {figures}
 
-sampler_stress, a row of the project, is the one row missed.
-Its devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit, and three attempts (doc/failures.rst) brought it from 2.022 V to 2.011 V.
+The rows missed are those of signoff/pending, each with its figure and cause.
+sampler_stress and sampler_boosted_stress, rows of the project, carry three recorded attempts each and are out of reach: devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit.
 The two stretch rows, extended_enob and comparator_noise, gate nothing.
 
 Capacitor mismatch
@@ -131,17 +132,28 @@ Area
 
 {area}
 
-The blocks that are not drawn are estimated from their schematics, each MOS device as (w + 1 um) x (l + 1 um) and each capacitor as (w + 1.5 um) x (l + 1.5 um), times three for wiring and spacing.
+Each block is given by the bounding box of its drawn cell, and the core is not yet assembled, so the total leaves out the wiring and spacing between the blocks.
 
 Corner crossings
 ----------------
 
-The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners (doc/crossings.rst, `make crossings`), on the drawn DAC as it was before its met2 sheet and top-plate bars, and not again since.
-Every block works there, and the one row missed is sampler_stress at the three crossings with a 1.98 V supply.
+The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners, on the extracted cells (doc/crossings.rst, `make crossings`).
 
 Layout
 ------
 
 .. image:: dac_layout.png
 
-The DAC (layout/dac.py) holds an MSB array of 16 by 8 units on each side, common-centroid in its columns, inside a ring of dummy units, an LSB sub-array of 8 by 8 units with its own ring and the bridge, and a row of drivers below.
+The DAC (layout/dac.py) holds an MSB array of 16 by 8 units on each side, common-centroid in its columns, inside a ring of dummy units, an LSB sub-array of 8 by 8 units with its own ring and the bridge, a row of drivers below and the pre-driver gates in two tiers under them.
+
+.. image:: comparator_layout.png
+
+The StrongARM core (layout/comparator.py) is mirror-symmetric about one axis, with the input pair as two interleaved islands and a dummy finger at each end. Its extracted systematic offset is within 0.03 mV at every corner.
+
+.. image:: sampler_layout.png
+
+The sampler (layout/sampler.py) holds the six switches and the bootstrap bottom in a deep n-well on vdda, beside the 15 um bootstrap capacitor.
+
+.. image:: nonoverlap_layout.png
+
+The phase generator (layout/nonoverlap.py) is one row of gates with its wiring in met3 tracks between the n and p devices.

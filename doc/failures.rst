@@ -490,3 +490,34 @@ Offset of +0.04 mV from the input crossing
 comparator_noise stopped at its first step on the extracted core
    Cause: at the default reltol, the frozen core with its pins held by 1 H inductors failed with "timestep too small" at 2e-16 s.
    Fix: reltol 1e-5 in the deck, as in comparator_delay, which reads 85.4 uV at tt and 128.3 uV at ff_hot on the extracted core.
+
+Phase generator layout
+----------------------
+
+Figures are from `signoff run signoff/nonoverlap.toml` and `signoff sim signoff/nonoverlap.toml nonoverlap_timing --corner tt` on the extracted cell.
+
+Series pmos of the output drivers drawn as one stack
+   Cause: the script joined two devices into one diffusion wherever a node met exactly two sources or drains, and the n and p drains of each output driver meet exactly so (phi_tb, 2 um pfet drawn on the n row).
+   Fix: a node is shared only between devices of the same type and never when it is a port, so only the NOR pull-ups are stacked.
+
+Phase generator wiring drew 0.44 uW at tt against 0.30 uW on the schematic
+   Cause: the met3 tracks lay above the pmos row, so every contact reached its track by a met2 line of up to 9 um, and port tracks ran on to the cell's edge (223 fF of wiring, phi_t 33 fF and track 32 fF).
+   Fix: the tracks between the two rows and no port track longer than its pins, which gives 176 fF of wiring, every net but track and en_late under 6 fF, and 0.37 uW.
+   The clock chain (clk, clk_cmp_int, clk_cmp_b and clk_cmp, about 10 fF together) toggles at 1.4 MHz in every frame, so most of what is left is its wiring and the wider drain diffusions of the contacts that carry a met2 line.
+
+Extracted core
+--------------
+
+Converter and position runs failed to converge with the extracted sampler
+   Cause: with every cell extracted, klu stopped with "timestep too small" 1.3 ps into a position run at tt (first_after_low), and 2.9 us and 4.6 us into plate_voltages and power; the runs that went on took four to eight times the CPU of the same benches with only the DAC extracted.
+   Dropping any of several small sets of the sampler's coupling capacitors, or running the sparse solver, let the same position run finish, so no single capacitor is to blame, and the operating points of the two netlists agree to 10 uV.
+   Fix: `.options rshunt=1e14` in the converter fixture and the position runs, a leak of 10 fA per volt from every node to ground, which moves a held top plate by under 1 uV in 40 us.
+   The position run first_after_low then reads decision 1, a top-plate difference of -18.62 uV and a kick area of 0.2012 mV ns, against -18.63 uV and 0.2019 mV ns with the sampler's schematic and -18.61 uV and 0.2014 mV ns with a shunt capacitance (cshunt=1e-17) in place of the leak.
+
+Analog power above the project's 2.5 uW on the extracted core (open)
+   `signoff sim signoff/lepdithersar.toml power --corner tt` reads 2.787 uW with every cell extracted (1.847 uW from vdda and 0.939 uW from vref), against 2.445 uW with the DAC alone extracted.
+   The locked limit is 8 uW. The project's own budget of 2.5 uW was set on the schematic cells with 2 % of margin.
+   The block benches put the rise in the comparator, whose drawn core carries 13 fF of wiring on xp and xn, the phase generator's clock chain and the two samplers' phase and well capacitance.
+   Attempt 1: integration caps of 7.6 um instead of 8 um, so that caps and wiring give the 133 fF of the schematic again, which took the comparator from 1.156 pJ to 1.070 pJ a decision at tt (1.033 pJ on the schematic) with the offset at -0.020 mV and the noise at 133.5 uV at ff_hot.
+   Attempt 2: the phase generator's tracks between its rows, from 0.44 uW to 0.37 uW at tt.
+   The row stays in signoff/pending with its figure.

@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from kit import (CONTACT_ROW, GATE_TIER, Canvas, contact_row, gate_contact, gate_tier,
-                 logic_gate, read_subckt, snap, transistor, via_array)
+                 logic_gate, read_subckt, snap, tap_rail, transistor, via_array)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "dac.gds"
@@ -322,15 +322,7 @@ def rails(canvas, rows, left, right):
     canvas.rect("nsdm", left, rows.nmos - 0.125, right, rows.n_top + 0.125)
     canvas.rect("psdm", left, rows.pmos - 0.125, right, rows.p_top + 0.125)
     for (low, high), tap_implant in ((rows.ptap, "psdm"), (rows.ntap, "nsdm")):
-        canvas.rect("tap", left + 0.2, low, right - 0.2, high)
-        canvas.rect(tap_implant, left + 0.075, low - 0.125, right - 0.075, high + 0.125)
-        middle = (low + high) / 2
-        count = int((right - left - 0.8) // 0.6) + 1
-        for k in range(count):
-            x = left + 0.4 + 0.6 * k
-            canvas.square("licon", x + 0.085, middle, 0.17)
-            canvas.square("mcon", x + 0.085, middle, 0.17)
-        canvas.rect("li", left + 0.32, middle - 0.085, left + 0.4 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+        tap_rail(canvas, left, right, low, high, tap_implant)
     canvas.label("met1", "phi_tb", left + 1, sum(rows.phi) / 2)
     canvas.label("met1", "vssa", left + 1, sum(rows.vssa) / 2)
     canvas.label("met1", "vref", left + 1, sum(rows.vref) / 2)

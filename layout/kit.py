@@ -105,6 +105,19 @@ def transistor(canvas, device, x0, y, pad_x, drain_at_top):
     return dict(source=(high_row, gate_y + length), drain=(low_row, y), gate=centre)
 
 
+def tap_rail(canvas, left, right, low, high, implant):
+    """A tap strip along a rail, 0.2 um in from its ends, with its implant, licons, li and mcons."""
+    canvas.rect("tap", left + 0.2, low, right - 0.2, high)
+    canvas.rect(implant, left + 0.075, low - 0.125, right - 0.075, high + 0.125)
+    middle = (low + high) / 2
+    count = int((right - left - 0.8) / 0.6 + 1e-6) + 1
+    for k in range(count):
+        x = left + 0.4 + 0.6 * k
+        canvas.square("licon", x + 0.085, middle, 0.17)
+        canvas.square("mcon", x + 0.085, middle, 0.17)
+    canvas.rect("li", left + 0.32, middle - 0.085, left + 0.4 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+
+
 def read_subckt(text, name):
     """Ports, MOS devices and MIM capacitors of one .subckt of a SPICE text.
 
@@ -346,16 +359,8 @@ class Transposed:
 
 
 def tap_row(canvas, left, right, low, high, implant):
-    """A tap strip with its implant, licons, li and mcons, under a met1 rail drawn by the caller."""
-    canvas.rect("tap", left, low, right, high)
-    canvas.rect(implant, left - 0.125, low - 0.125, right + 0.125, high + 0.125)
-    middle = (low + high) / 2
-    count = int((right - left - 0.4) // 0.6) + 1
-    for k in range(count):
-        x = left + 0.2 + 0.6 * k
-        canvas.square("licon", x + 0.085, middle, 0.17)
-        canvas.square("mcon", x + 0.085, middle, 0.17)
-    canvas.rect("li", left + 0.12, middle - 0.085, left + 0.2 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+    """A tap strip from left to right with its implant, licons, li and mcons, under a met1 rail drawn by the caller."""
+    tap_rail(canvas, left - 0.2, right + 0.2, low, high, implant)
 
 
 # rows of minimum gates with vertical polys
@@ -390,15 +395,7 @@ def gate_tier(canvas, left, right, edge, down):
     canvas.rect("psdm", left, at(GATE_DEPTHS["pdiff"][0] - 0.125), right, at(GATE_DEPTHS["pdiff"][1] + 0.125))
     canvas.rect("nsdm", left, at(GATE_DEPTHS["ndiff"][0] - 0.125), right, at(GATE_DEPTHS["ndiff"][1] + 0.125))
     for (low, high), implant in ((GATE_DEPTHS["tap"], "nsdm"), (GATE_DEPTHS["ptap"], "psdm")):
-        canvas.rect("tap", left + 0.2, at(low), right - 0.2, at(high))
-        canvas.rect(implant, left + 0.075, at(low - 0.125), right - 0.075, at(high + 0.125))
-        middle = at((low + high) / 2)
-        count = int((right - left - 0.8) // 0.6) + 1
-        for k in range(count):
-            x = left + 0.4 + 0.6 * k
-            canvas.square("licon", x + 0.085, middle, 0.17)
-            canvas.square("mcon", x + 0.085, middle, 0.17)
-        canvas.rect("li", left + 0.32, middle - 0.085, left + 0.4 + 0.6 * (count - 1) + 0.25, middle + 0.085)
+        tap_rail(canvas, left, right, *sorted((at(low), at(high))), implant)
 
 
 def logic_gate(canvas, kind, x, toward, edge, down):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import Canvas, column_mos, read_subckt, snap
+from kit import Canvas, column_mos, read_subckt, snap, tap_rail
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "nonoverlap.gds"
@@ -164,14 +164,7 @@ def main():
     canvas.rect("met1", 0, vdda[0], right, vdda[1])
     canvas.rect("nwell", 0, pmos - 1.0, right, vdda[1] + 0.4)
     for (low, high), implant in ((PTAP, "psdm"), (ntap, "nsdm")):
-        canvas.rect("tap", 0.2, low, right - 0.2, high)
-        canvas.rect(implant, 0.075, low - 0.125, right - 0.075, high + 0.125)
-        middle = (low + high) / 2
-        count_taps = int((right - 0.8) // 0.6) + 1
-        for k in range(count_taps):
-            canvas.square("licon", 0.485 + 0.6 * k, middle, 0.17)
-            canvas.square("mcon", 0.485 + 0.6 * k, middle, 0.17)
-        canvas.rect("li", 0.32, middle - 0.085, 0.4 + 0.6 * (count_taps - 1) + 0.25, middle + 0.085)
+        tap_rail(canvas, 0, right, low, high, implant)
     canvas.rect("nsdm", 0.3, NMOS - 0.125, right - 0.3, n_top + 0.125)
     canvas.rect("psdm", 0.3, pmos - 0.125, right - 0.3, top_of_pmos + 0.125)
     canvas.label("met1", "vssa", 1.0, sum(VSSA) / 2)

@@ -36,11 +36,8 @@ PLACES = {
 DECISIONS_PER_SAMPLE = 10
 SAMPLE_RATE_HZ = 100e3
 
-# area estimate of the blocks not drawn yet
-MOS_MARGIN_UM = 1.0
-CAP_MARGIN_UM = 1.5
-WIRING_FACTOR = 3
-BLOCK_COPIES = {"sampler": 2, "nonoverlap": 1, "comparator": 1}
+# drawn cells and how many of each the core holds
+DRAWN_COPIES = {"dac": 1, "sampler": 2, "nonoverlap": 1, "comparator_strongarm": 1, "comparator_latch": 1}
 
 
 class DatasheetError(ValueError):
@@ -315,18 +312,6 @@ def walden_table(run):
     return "\n".join(lines)
 
 
-MOS = re.compile(r"^x\S+\s.*sky130_fd_pr__(?:nfet|pfet)\S*\s.*\bw=([\d.]+)\s+l=([\d.]+)", re.M)
-CAP = re.compile(r"^x\S+\s.*sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", re.M)
-
-
-def estimated_area_um2(text):
-    devices = sum((float(w) + MOS_MARGIN_UM) * (float(l) + MOS_MARGIN_UM) for w, l in MOS.findall(text))
-    devices += sum((float(w) + CAP_MARGIN_UM) * (float(l) + CAP_MARGIN_UM) for w, l in CAP.findall(text))
-    if devices == 0:
-        raise DatasheetError("no device found for an area estimate")
-    return WIRING_FACTOR * devices
-
-
 def flow_area_um2(run):
     found = bench_values(run, "flow")
     if "die_area_um2" not in found:
@@ -334,19 +319,19 @@ def flow_area_um2(run):
     return found["die_area_um2"]
 
 
-def dac_size_um(gds=ROOT / "build" / "layout" / "dac.gds"):
+def cell_size_um(cell, gds=None):
     import gdstk
 
+    gds = gds or ROOT / "build" / "layout" / f"{cell}.gds"
     library = gdstk.read_gds(str(gds))
-    cells = [cell for cell in library.top_level() if cell.name == "dac"]
+    cells = [top for top in library.top_level() if top.name == cell]
     if not cells:
-        raise DatasheetError(f"{gds}: no top cell dac")
+        raise DatasheetError(f"{gds}: no top cell {cell}")
     (x1, y1), (x2, y2) = cells[0].bounding_box()
     return x2 - x1, y2 - y1
 
 
 def area_table(run):
-    width, height = dac_size_um()
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -354,21 +339,19 @@ def area_table(run):
         "   * - Block",
         "     - Area (um2)",
         "     - From",
-        "   * - dac, both sides",
-        f"     - {width * height:,.0f}",
-        f"     - drawn, {width:.1f} um x {height:.1f} um",
     ]
-    total = width * height
-    for block, copies in BLOCK_COPIES.items():
-        area = copies * estimated_area_um2((ROOT / "cells" / f"{block}.spice").read_text())
+    total = 0
+    for cell, copies in DRAWN_COPIES.items():
+        width, height = cell_size_um(cell)
+        area = copies * width * height
         total += area
-        lines += [f"   * - {block}" + (f", {copies} copies" if copies > 1 else ""),
+        lines += [f"   * - {cell}" + (f", {copies} copies" if copies > 1 else ""),
                   f"     - {area:,.0f}",
-                  "     - estimated from the schematic"]
+                  f"     - drawn, {width:.1f} um x {height:.1f} um"]
     logic = flow_area_um2(run)
     total += logic
     lines += ["   * - sar_logic", f"     - {logic:,.0f}", "     - die of the routed flow"]
-    lines += ["   * - total", f"     - {total:,.0f}", "     -"]
+    lines += ["   * - total of the blocks", f"     - {total:,.0f}", "     - before the core is assembled"]
     return "\n".join(lines)
 
 

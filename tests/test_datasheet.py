@@ -133,12 +133,19 @@ def test_margin_to_three_digits_and_worst_to_four():
     assert "     - -0.1594" in table.splitlines()
 
 
-def test_area_estimate_of_one_device():
-    text = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29\nxc1 a b sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n"
-    expected = 3 * ((1 + 1) * (0.15 + 1) + (3 + 1.5) * (3 + 1.5))
-    assert datasheet.estimated_area_um2(text) == pytest.approx(expected)
+def test_cell_size_from_its_drawn_top_cell(tmp_path):
+    import gdstk
+
+    library = gdstk.Library()
+    cell = library.new_cell("sampler")
+    cell.add(gdstk.rectangle((0, 0), (62.4, 30.1), layer=68, datatype=20))
+    library.new_cell("other").add(gdstk.rectangle((0, 0), (1, 1)))
+    path = tmp_path / "sampler.gds"
+    library.write_gds(str(path))
+    width, height = datasheet.cell_size_um("sampler", path)
+    assert width == pytest.approx(62.4) and height == pytest.approx(30.1)
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.estimated_area_um2("* nothing here\n")
+        datasheet.cell_size_um("comparator_latch", path)
 
 
 def test_walden_figure_of_merit_by_hand():

@@ -58,25 +58,13 @@ A shift raises the DAC side of the comparison, so a pass keeps its shift when it
 
 ## Results
 
-doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source.
-It is written by `python3 -m lepdithersar.datasheet` from the values and logs of one `signoff run`, and names that run.
-The figures below come from the same run, `.ci/run` in a clean clone of commit 53a8bb1 restricted to two cores (2026-12-25, 82.4 minutes; see Simulation time).
+doc/datasheet.rst holds every row of the specification and of the project with its worst reading, limit, margin and source, and the table below holds the same rows in short.
+Both are written by `python3 -m lepdithersar.datasheet RUN "what the run was"` from the values and logs of one `signoff run` of signoff/lepdithersar.toml, and name that run.
+Every transistor bench simulates the extracted cells (capacitance only), and the wires between the blocks are estimates.
+The rows in signoff/pending are the ones not met, each with its figure and cause.
 
-The DAC is extracted from its layout (capacitance only) in every bench that contains it, and the sampler, the phase generator, the comparator and dac_logic are schematics with junction areas.
-Every row is met at every corner but one, sampler_stress, which stays in signoff/pending with its three attempts (doc/failures.rst) and reads 2.011 V at ff_hot against 1.98 V.
-
-- Transistors, extracted DAC: every dc_codes input reads its ideal code at every corner (max_error_lsb 0.0012, the rounding of the printed inputs), the 3/8 LSB step gives 13-bit steps of 3 at every corner, and 50 mV of supply ripple does not move the mean of the eight mid-scale codes at any corner.
-- Extended mode at the mid-scale carry (extended_carry, tt): sixteen inputs 1/16 LSB apart read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099, two inputs in every code.
-- The comparator's threshold spreads over the nine decision positions by 0.012, 0.009 and 0.032 LSB at tt, ss_cold and ff_hot, and it decides a 20 uV input within 9.3 ns to 17.5 ns.
-- The dither weights read 0.9986 to 1.0014 of their nominal share over 8 mismatch samples at each corner, and the LSB section 0.994 to 1.003 against one MSB unit.
-- Analog power at tt is 2.45 uW against 8 uW and the project's 2.5 uW, of which the comparator takes 1.05 uW (1.05 pJ a decision), and the Walden figure of merit is 28.0 fJ per step in native mode and 26.4 fJ in extended mode from the model's ENOB at tt (doc/datasheet.rst).
-- Model, 10 mismatch samples at ss_cold: native SNDR 60.56 to 60.73 dB against 57 dB. Extended ENOB 11.30 to 11.97 bits over the three corners (stretch, 11.5 bits, missed at ff_hot).
-- Model against transistors: the native codes at the eight dc_codes inputs agree exactly at every corner, and the residue after the last decision within 0.056 to 0.113 LSB.
-- Logic: no failure in the self-checking bench and no unknown output after reset, on the RTL and on its netlist; the routed logic has 54.6 ns of setup slack and 0.145 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing or antenna violation.
-
-The raw offset is a fraction of an LSB: the model puts the 511 to 512 transition at +0.009 LSB at tt, +0.005 LSB from the comparator alone and the rest from the first decision's position.
-The raw gain is 1.6 % above 2 vref/1024 because the LSB is vref/504.
-The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical (the quarter ratio at tt), a bridge of two units takes the model's native SNDR to about 49 dB and fails model_sndr_two_samples (the first two samples of model_sndr), a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
+<!-- results table, written by python3 -m lepdithersar.datasheet -->
+<!-- end of the results table -->
 
 ## Model
 
