@@ -106,13 +106,13 @@ The table keeps the failing case, its severity, the fix and the test or run that
    * - 18
      - A flat extracted comparator would stop the model benches, which freeze the inner comparator_strongarm.
      - loses rows
-     - Not built here: the comparator is still a schematic, and the plan draws it as two leaf cells.
-     - Open with the drawn comparator.
+     - The comparator is drawn as two leaf cells, comparator_strongarm and comparator_latch, each with its layout key, under the hierarchical comparator, which the command benches write into their decks because the sign-off's netlist holds only the leaves.
+     - The model bench and model_agreement at every corner, and comparator_noise on the extracted core, in the clean-clone CI run (README, Simulation time); tests/test_spice_run.py for the parent written into the decks.
    * - 20
-     - CI time with more drawn cells and the calibration windows.
+     - CI time with four more drawn cells and the calibration windows.
      - loses margin
-     - The calibration is not built. The CPU of every bench is now printed by the bench itself and summed by lepdithersar.cputime.
-     - The CPU table in the README, from the clean-clone run.
+     - The calibration is not built. The small analog configurations run two jobs each, side by side, before the converter's, and extended_carry's four runs go side by side where the machine has six cores or more, with the converter's sign-off three jobs fewer. studies/frame_time.py measures a converter frame with every cell extracted against one with the DAC alone extracted.
+     - The frame times and the CI time of the clean-clone run in the README (Simulation time), and tests/test_spice_run.py for the decks run side by side within their count.
    * - 22
      - Inputs at the centres of 13-bit codes 4088 to 4103 read 4095 three times at tt, because codes decided after a run of kept bits read about 1.5 LSB13 higher than those decided by the first decision of a pass.
      - breaks the function
@@ -190,3 +190,18 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - minor
      - The At column names where such a row runs, and margins print three significant digits.
      - tests/test_datasheet.py.
+   * - e
+     - The README's results were a typed list, which no run rewrote when the figures moved.
+     - minor
+     - lepdithersar.datasheet writes the README's results table between two markers from the same run's spec/values.csv as the datasheet, and names each bench's netlist from the drawn cells it holds.
+     - tests/test_datasheet.py, and the table of the clean-clone CI run in the README.
+   * - f
+     - doc/crossings.rst and doc/mismatch.rst were run on the DAC before its met2 sheet and on schematic cells.
+     - minor
+     - Both were run again on the drawn core, `make crossings` and `make mismatch`.
+     - doc/crossings.rst and doc/mismatch.rst, each naming its run.
+   * - g
+     - No short run saved the waveforms of a conversion for debugging.
+     - minor
+     - `make debug` runs one converter frame at tt on the extracted core with every node saved, into build/debug/spec/debug_frame/tt/debug_frame.raw.
+     - The make debug run recorded in the README (Use).

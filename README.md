@@ -252,11 +252,19 @@ A planted fault reruns every sample of its row, so the wiring fault of the dithe
 
 ## Use
 
-The converter at typical, one DC-code run and one extended-mode run, with the DAC drawn and extracted first (10.6 minutes in a clean clone of the previous design, before extended_step got its 20 ns largest step; not timed since):
+The converter at typical, one DC-code run and one extended-mode run, with every cell drawn and extracted first:
 
     make typical
 
 It prints every figure and row, and leaves the table in build/typical/spec/table.md, every value in build/typical/spec/values.csv, and each run's deck and log in build/typical/spec/BENCH/CORNER.
+{typical}
+
+One converter frame at tt on the extracted core with every node saved, for debugging:
+
+    make debug
+
+The waveforms land in build/debug/spec/debug_frame/tt/debug_frame.raw (ngspice raw format, about 150 MB), beside the deck and its log.
+It ran in 128 s (120 s of ngspice CPU, two frames) on the drawn core at commit b217082, beside six other simulations on 8 cores.
 
 The tests of the measurement code, which CI runs:
 
@@ -273,7 +281,7 @@ doc/datasheet.rst is written from a sign-off run, for example after `make signof
     python3 -m lepdithersar.datasheet build/signoff/lepdithersar "what the run was"
 
 from the template doc/datasheet.in.rst.
-`make layout` draws the DAC, `make crossings` and `make mismatch` run the two studies, and `make signoff` runs the sign-off of the converter.
+`make layout` draws every cell, `make crossings` and `make mismatch` run the two studies, and `make signoff` runs the sign-off of the converter.
 
 The project needs `signoff`, the sign-off command installed with the design tools, besides ngspice with XSPICE, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with pip, and KLayout's Python ($PYTHON_EXE) for the layout plot.
 `signoff run signoff/lepdithersar.toml` runs every bench at the corners of the specification and holds each figure to its limit.
