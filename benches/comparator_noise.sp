@@ -15,6 +15,9 @@ comparator input noise, estimate from .noise at the integration phase
 * the extracted core, its pins held by the inductors, stalls the first transient step at the
 * default tolerance (timestep too small), so tighten it as the delay bench does
 .option reltol=1e-5
+* 10 fA/V from every node to ground, as in the converter fixture: the frozen extracted core
+* otherwise fails to converge in its first steps at some corners
+.option rshunt=1e14
 
 .param vcm = 0.91
 .param xdrop = 0.3

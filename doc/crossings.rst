@@ -66,7 +66,7 @@ Results
 Every figure comes from nominal devices without mismatch.
 Every cell is its extracted layout (capacitance only), the DAC with its pre-driver gates, the sampler, the phase generator and the two comparator cells.
 The sign-off of kind models labels its rows "on the schematic" and its values.csv "schematic" even so, while the netlists it simulates (cells.spice in each run's folder) hold the extracted cells.
-All figures below come from one run of ``make crossings`` on the drawn core.
+All figures below come from one run of ``make crossings`` on the drawn core at commit 40d5880.
 
 .. list-table::
    :header-rows: 1

@@ -82,11 +82,12 @@ After reset the first done comes at the end of the first complete output sample.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of .ci/run in a clean clone of commit 53a8bb1 restricted to two cores (taskset -c 0,1, with no other simulation on those cores; signoff run signoff/lepdithersar.toml with two jobs, 4942 s for the whole of .ci/run), on 2026-12-25.
+Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an empty HOME (2026-12-25, 62.9 minutes, exit 0), every analog cell extracted.
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
-The DAC is drawn and extracted (capacitance only) in every bench that contains it, and the other analog blocks are schematics with junction areas.
-The model rows come from the Python model, whose bit weights, comparator threshold and noise come from block runs of the extracted DAC and the comparator schematic at the same corner and sample.
+Every analog leaf cell is drawn and extracted (capacitance only), and every transistor bench simulates the extracted cells it holds, so the Source column reads extracted for each of them.
+The wires between the blocks, in the converter top and the parent comparator, are estimates.
+The model rows come from the Python model, whose bit weights, comparator threshold and noise come from block runs of the extracted DAC and the extracted comparator core at the same corner and sample.
 Comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
@@ -102,7 +103,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - Status
    * - dc_linearity
      - dc_codes.max_error_lsb
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0.0012
      - tt, worst of 3
      - at most 1.5 LSB
@@ -110,31 +111,31 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - dither_half
      - dither_weights.half_ratio
-     - extracted DAC, other blocks schematic
-     - 0.9993
-     - ss_cold sample 1, worst of 24
+     - extracted
+     - 1.001
+     - ff_hot sample 1, worst of 24
      - 0.65 to 1.35
      - 0.349
      - met
    * - dither_quarter
      - dither_weights.quarter_ratio
-     - extracted DAC, other blocks schematic
-     - 0.9986
-     - ff_hot sample 8, worst of 24
+     - extracted
+     - 0.9988
+     - ff_hot sample 2, worst of 24
      - 0.65 to 1.35
      - 0.349
      - met
    * - dither_eighth
      - dither_weights.eighth_ratio
-     - extracted DAC, other blocks schematic
-     - 1.001
-     - ff_hot sample 2, worst of 24
+     - extracted
+     - 1.002
+     - ff_hot sample 5, worst of 24
      - 0.65 to 1.35
-     - 0.349
+     - 0.348
      - met
    * - extended_step
      - extended_step.code_step
-     - extracted DAC, other blocks schematic
+     - extracted
      - 3
      - tt
      - 2 to 4 LSB13
@@ -142,7 +143,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - supply_ripple
      - supply_ripple.mean_shift_lsb
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0
      - tt, worst of 3
      - at most 0.5 LSB
@@ -150,15 +151,15 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - analog_power
      - power.analog_power_uw
-     - extracted DAC, other blocks schematic
-     - 2.45
+     - extracted
+     - 2.787
      - tt
      - at most 8 uW
-     - 5.55
+     - 5.21
      - met
    * - function_typical
      - extended_step.mode_agreement_lsb
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0
      - tt
      - at most 1 LSB
@@ -166,7 +167,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - function_corners
      - extended_step.code_step
-     - extracted DAC, other blocks schematic
+     - extracted
      - 3
      - tt, worst of 3
      - 2 to 4 LSB13
@@ -174,15 +175,15 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - model_sndr
      - model.native_sndr_db
-     - model, block runs on the extracted DAC
-     - 60.56
-     - ss_cold sample 3, worst of 10
+     - model, block runs extracted
+     - 60.44
+     - ss_cold sample 2, worst of 10
      - at least 57 dB
-     - 3.56
+     - 3.44
      - met
    * - model_agreement
      - model_agreement.agreement_lsb
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0
      - tt, worst of 3
      - at most 1 LSB
@@ -230,23 +231,23 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - extended_enob
      - model.extended_enob
-     - model, block runs on the extracted DAC
-     - 11.3
+     - model, block runs extracted
+     - 11.27
      - ff_hot, worst of 3
      - at least 11.5 bit
-     - -0.199
+     - -0.226
      - missed (stretch)
    * - comparator_noise
      - comparator_noise.input_noise_uv
-     - schematic
-     - 135.1
-     - ff_hot, worst of 3
+     - extracted
+     - none
+     -
      - at most 150 uV
-     - 14.9
-     - met (stretch)
+     -
+     - not measured (stretch)
    * - carry_fewest
      - extended_carry.fewest_inputs
-     - extracted DAC, other blocks schematic
+     - extracted
      - 2
      - tt
      - at least 1 inputs
@@ -254,7 +255,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - carry_most
      - extended_carry.most_inputs
-     - extracted DAC, other blocks schematic
+     - extracted
      - 2
      - tt
      - at most 3 inputs
@@ -262,39 +263,39 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - plate_peak
      - plate_voltages.max_v
-     - extracted DAC, other blocks schematic
-     - 1.863
+     - extracted
+     - 1.778
      - ff_hot, worst of 3
      - at most 1.98 V
-     - 0.117
+     - 0.202
      - met
    * - plate_low
      - plate_voltages.min_v
-     - extracted DAC, other blocks schematic
-     - -0.1113
+     - extracted
+     - -0.1253
      - ff_hot, worst of 3
      - at least -0.3 V
-     - 0.189
+     - 0.175
      - met
    * - plate_above_supply
      - plate_voltages.above_supply_v
-     - extracted DAC, other blocks schematic
-     - 0.1558
+     - extracted
+     - 0.09527
      - ss_cold, worst of 3
      - at most 0.3 V
-     - 0.144
+     - 0.205
      - met
    * - plate_above_low_supply
      - plate_voltages.above_supply_v
-     - extracted DAC, other blocks schematic
-     - 0.06592
+     - extracted
+     - 0.03133
      - ff_hot vdd=1.62
      - at most 0.3 V
-     - 0.234
+     - 0.269
      - met
    * - input_range
      - dc_codes.full_scale_v
-     - extracted DAC, other blocks schematic
+     - extracted
      - 1.217
      - tt, worst of 3
      - at least 1.2 V
@@ -302,127 +303,135 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - lsb_node_low
      - dc_codes.lsb_min_v
-     - extracted DAC, other blocks schematic
-     - -0.06398
+     - extracted
+     - -0.06405
      - ss_cold, worst of 3
      - at least -0.1 V
      - 0.036
      - met
    * - lsb_node_high
      - dc_codes.lsb_max_v
-     - extracted DAC, other blocks schematic
-     - 1.218
-     - tt, worst of 3
+     - extracted
+     - 1.226
+     - ff_hot, worst of 3
      - at most 1.3 V
-     - 0.0821
+     - 0.0741
      - met
    * - lsb_section_weight
      - dither_weights.lsb_section_ratio
-     - extracted DAC, other blocks schematic
-     - 0.9941
+     - extracted
+     - 0.9942
      - ff_hot, worst of 3
      - 0.99 to 1.01
      - 0.00415
      - met
    * - dac_settling
      - dither_weights.settle_ns
-     - extracted DAC, other blocks schematic
-     - 35.6
+     - extracted
+     - 38
      - ss_cold, worst of 3
      - at most 300 ns
-     - 264
+     - 262
      - met
    * - comparator_decision
      - comparator_delay.decision_ns
-     - schematic
-     - 17.5
+     - extracted
+     - 19.13
      - ss_cold, worst of 3
      - at most 50 ns
-     - 32.5
+     - 30.9
      - met
    * - comparator_decision_budget
      - comparator_delay.decision_ns
-     - schematic
-     - 17.5
+     - extracted
+     - 19.13
      - ss_cold, worst of 3
      - at most 35 ns
-     - 17.5
+     - 15.9
      - met
    * - analog_power_budget
      - power.analog_power_uw
-     - extracted DAC, other blocks schematic
-     - 2.45
+     - extracted
+     - 2.787
      - tt
      - at most 2.5 uW
-     - 0.0505
-     - met
+     - -0.287
+     - missed
    * - comparator_input_cap
      - comparator_delay.input_cap_ff
-     - schematic
-     - 20.73
+     - extracted
+     - 23.71
      - ff_hot, worst of 3
      - at most 30 fF
-     - 9.27
+     - 6.29
      - met
    * - sampler_resistance
      - sampler_switch.ron_max_ohm
-     - schematic
-     - 37.65
-     - ff_hot, worst of 3
+     - extracted
+     - 38.73
+     - ss_cold, worst of 3
      - at most 300 ohm
-     - 262
+     - 261
      - met
    * - sampler_stress
      - sampler_switch.max_stress_v
-     - schematic
-     - 2.011
+     - extracted
+     - 2.018
      - ff_hot, worst of 3
      - at most 1.98 V
-     - -0.0309
+     - -0.0381
+     - missed
+   * - sampler_boosted_stress
+     - sampler_switch.boosted_stress_v
+     - extracted
+     - 2.002
+     - ff_hot, worst of 3
+     - at most 1.98 V
+     - -0.0217
      - missed
    * - sample_order
      - nonoverlap_timing.sample_gap_ns
-     - schematic
-     - 9.322
+     - extracted
+     - 12.51
      - ff_hot, worst of 3
      - at least 2 ns
-     - 7.32
+     - 10.5
      - met
    * - enable_order
      - nonoverlap_timing.enable_gap_ns
-     - schematic
-     - 9.32
+     - extracted
+     - 12.57
      - ff_hot, worst of 3
      - at least 2 ns
-     - 7.32
+     - 10.6
      - met
    * - release_order
      - nonoverlap_timing.release_gap_ns
-     - schematic
-     - 9.34
+     - extracted
+     - 12.63
      - ff_hot, worst of 3
      - at least 2 ns
-     - 7.34
+     - 10.6
      - met
    * - lsb_hold_drift
      - dither_weights.hold_drift_lsb
-     - extracted DAC, other blocks schematic
-     - 0.02051
+     - extracted
+     - 0.02025
      - ff_hot vdd=1.62, worst of 2
      - at most 0.0625 LSB
-     - 0.042
+     - 0.0422
      - met
    * - track_leak
      - track_leak.error_mv
-     - extracted DAC, other blocks schematic
-     - 0.0664
+     - extracted
+     - 0.06717
      - ff_hot vdd=1.62
      - at most 0.3 mV
-     - 0.234
+     - 0.233
      - met
    * - lsb_coupling
      - dac_coupling.lsb_to_top_ff
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0.00118
      - once, on the extraction
      - at most 0.03 fF
@@ -430,7 +439,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - quarter_typical
      - dither_weights.quarter_ratio
-     - extracted DAC, other blocks schematic
+     - extracted
      - 0.9999
      - tt
      - 0.65 to 1.35
@@ -438,31 +447,31 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - met
    * - threshold_spread
      - model.threshold_spread_lsb
-     - model, block runs on the extracted DAC
-     - 0.03156
+     - model, block runs extracted
+     - 0.02955
      - ff_hot, worst of 3
      - at most 0.0625 LSB
-     - 0.0309
+     - 0.033
      - met
    * - residue_agreement
      - model_agreement.residue_agreement_lsb
-     - extracted DAC, other blocks schematic
-     - 0.1131
+     - extracted
+     - 0.1171
      - ff_hot, worst of 3
      - at most 0.15 LSB
-     - 0.0369
+     - 0.0329
      - met
    * - model_sndr_two_samples
      - model.native_sndr_db
-     - model, block runs on the extracted DAC
-     - 60.6
+     - model, block runs extracted
+     - 60.44
      - ss_cold sample 2, worst of 2
      - at least 57 dB
-     - 3.6
+     - 3.44
      - met
 
-sampler_stress, a row of the project, is the one row missed.
-Its devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit, and three attempts (doc/failures.rst) brought it from 2.022 V to 2.011 V.
+The rows missed are those of signoff/pending, each with its figure and cause.
+sampler_stress and sampler_boosted_stress, rows of the project, carry three recorded attempts each and are out of reach: devices rest at vdda - vssa, so at a 1.98 V supply any switching edge crosses the 1.98 V limit.
 The two stretch rows, extended_enob and comparator_noise, gate nothing.
 
 Capacitor mismatch
@@ -470,7 +479,7 @@ Capacitor mismatch
 
 The mismatch of the model rows is the kit's own draw of cap_mim_m3_1 in the continuous models that the sign-off simulates, 0.47 % um (0.16 % for the 3 um unit).
 The older card under libs.ref gives 2.8 % um (0.93 % for the unit).
-As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 54.8 dB at tt (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.6 dB with the sign-off's models.
+As a margin figure the model adds the difference of the two spreads to each weight in ten seeded draws, and the native SNDR is then 54.8 dB at ff_hot (the worst of 13 model runs, each the worst of ten draws), where the same run reads 60.2 dB with the sign-off's models.
 
 Linearity and spectra
 ---------------------
@@ -496,16 +505,16 @@ The logic supply vddd is not included.
      - Power (uW)
      - From
    * - DAC reference charge
-     - 0.93
+     - 0.94
      - power, vref
    * - comparator and SR latch
-     - 1.05
-     - comparator_delay, energy_pj = 1.05 times 10 decisions
+     - 1.07
+     - comparator_delay, energy_pj = 1.07 times 10 decisions
    * - phase generator, samplers, DAC drivers and leakage
-     - 0.47
+     - 0.78
      - power, vdda, less the comparator
    * - total analog
-     - 2.45
+     - 2.79
      - power, analog_power_uw
 
 The Walden figure of merit P / (2^ENOB fs) takes the analog power above and the model's ENOB at tt on nominal devices.
@@ -521,11 +530,11 @@ The power bench runs native mode, and an extended sample, four frames at the sam
    * - native
      - 9.77
      - 100
-     - 28.0
+     - 31.9
    * - extended
      - 11.86
      - 25
-     - 26.4
+     - 29.9
 
 Area
 ----
@@ -536,36 +545,50 @@ Area
    * - Block
      - Area (um2)
      - From
-   * - dac, both sides
-     - 19,301
-     - drawn, 276.8 um x 69.7 um
+   * - dac
+     - 23,403
+     - drawn, 276.8 um x 84.6 um
    * - sampler, 2 copies
-     - 2,658
-     - estimated from the schematic
+     - 3,753
+     - drawn, 62.4 um x 30.1 um
    * - nonoverlap
-     - 142
-     - estimated from the schematic
-   * - comparator
-     - 813
-     - estimated from the schematic
+     - 1,417
+     - drawn, 128.6 um x 11.0 um
+   * - comparator_strongarm
+     - 649
+     - drawn, 23.4 um x 27.7 um
+   * - comparator_latch
+     - 117
+     - drawn, 18.4 um x 6.3 um
    * - sar_logic
      - 6,780
      - die of the routed flow
-   * - total
-     - 29,694
-     -
+   * - total of the blocks
+     - 36,120
+     - before the core is assembled
 
-The blocks that are not drawn are estimated from their schematics, each MOS device as (w + 1 um) x (l + 1 um) and each capacitor as (w + 1.5 um) x (l + 1.5 um), times three for wiring and spacing.
+Each block is given by the bounding box of its drawn cell, and the core is not yet assembled, so the total leaves out the wiring and spacing between the blocks.
 
 Corner crossings
 ----------------
 
-The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners (doc/crossings.rst, `make crossings`), on the drawn DAC as it was before its met2 sheet and top-plate bars, and not again since.
-Every block works there, and the one row missed is sampler_stress at the three crossings with a 1.98 V supply.
+The shortest bench of each block was run once outside CI at six crossings of the specification's ranges beyond the three sign-off corners, on the extracted cells (doc/crossings.rst, `make crossings`).
 
 Layout
 ------
 
 .. image:: dac_layout.png
 
-The DAC (layout/dac.py) holds an MSB array of 16 by 8 units on each side, common-centroid in its columns, inside a ring of dummy units, an LSB sub-array of 8 by 8 units with its own ring and the bridge, and a row of drivers below.
+The DAC (layout/dac.py) holds an MSB array of 16 by 8 units on each side, common-centroid in its columns, inside a ring of dummy units, an LSB sub-array of 8 by 8 units with its own ring and the bridge, a row of drivers below and the pre-driver gates in two tiers under them.
+
+.. image:: comparator_layout.png
+
+The StrongARM core (layout/comparator.py) is mirror-symmetric about one axis, with the input pair as two interleaved islands and a dummy finger at each end. Its extracted systematic offset is within 0.03 mV at every corner.
+
+.. image:: sampler_layout.png
+
+The sampler (layout/sampler.py) holds the six switches and the bootstrap bottom in a deep n-well on vdda, beside the 15 um bootstrap capacitor.
+
+.. image:: nonoverlap_layout.png
+
+The phase generator (layout/nonoverlap.py) is one row of gates with its wiring in met3 tracks between the n and p devices.

@@ -514,6 +514,10 @@ Converter and position runs failed to converge with the extracted sampler
    Fix: `.options rshunt=1e14` in the converter fixture and the position runs, a leak of 10 fA per volt from every node to ground, which moves a held top plate by under 1 uV in 40 us.
    The position run first_after_low then reads decision 1, a top-plate difference of -18.62 uV and a kick area of 0.2012 mV ns, against -18.63 uV and 0.2019 mV ns with the sampler's schematic and -18.61 uV and 0.2014 mV ns with a shunt capacitance (cshunt=1e-17) in place of the leak.
 
+comparator_noise stopped in its first steps on the extracted core at tt and ss_cold
+   Cause: in the clean-clone CI run of commit 8d7f2ef the frozen core (integration caps at 7.6 um) stopped with "timestep too small" at 0.2 ps, as the converter runs had before the leak was added, and the stretch row had no value at two corners.
+   Fix: `.option rshunt=1e14` in benches/comparator_noise.sp, after which the bench reads 89.0, 62.6 and 133.5 uV at tt, ss_cold and ff_hot (`signoff sim signoff/lepdithersar.toml comparator_noise --corner C`), and 133.5 uV at ff_hot as without the leak.
+
 Analog power above the project's 2.5 uW on the extracted core (open)
    `signoff sim signoff/lepdithersar.toml power --corner tt` reads 2.787 uW with every cell extracted (1.847 uW from vdda and 0.939 uW from vref), against 2.445 uW with the DAC alone extracted.
    The locked limit is 8 uW. The project's own budget of 2.5 uW was set on the schematic cells with 2 % of margin.

@@ -9,10 +9,11 @@ Comparator offset
 -----------------
 
 comparator_delay finds the threshold of the comparator by bisection on its first decision and prints it as offset_mv.
-Over 20 fixed-seed samples at tt the offset runs from -7.5 mV to +8.0 mV with a sigma of 4.52 mV, against the 4.5 mV that the input pair was sized for.
+Over 20 fixed-seed samples at tt the offset runs from -10.7 mV to +12.5 mV with a sigma of 6.44 mV.
+The input pair went from three fingers a side to two when the kick was cured, and the area alone scales the 4.52 mV that three fingers read (schematic) to about 5.5 mV.
 The offset is not trimmed and appears as raw offset in dc_codes.
 The model's -1 dBFS sine leaves 70 mV of range for it, so the study row comparator_offset_sigma holds the sigma under 10 mV.
-This figure comes from the comparator schematic (``signoff sim studies/mismatch.toml comparator_delay --corner tt -j 3``, 2.7 minutes).
+This figure comes from the extracted comparator cells at commit 40d5880 (``make mismatch``, which runs ``signoff sim studies/mismatch.toml comparator_delay supply_ripple --corner tt -j 4``).
 
 Supply ripple
 -------------
@@ -28,27 +29,26 @@ The row supply_ripple_mismatch holds each sample to the limit of supply_ripple, 
      - Shift, phase 1
      - Shift, phase 2
    * - nominal
-     - 511 (six), 512 (two)
+     - 511 (four), 512 (four)
      - 0
      - 0
    * - 1
-     - 512 (six), 513 (two)
+     - 509 (seven), 510 (one)
      - 0
      - 0
    * - 2
-     - 507 (four), 508 (four)
+     - 513 (six), 514 (two)
      - 0
      - 0
    * - 3
-     - 512 (eight)
+     - 514 (four), 515 (four)
      - 0
      - 0
    * - 4
-     - 513 (one), 514 (seven)
+     - 512 (six), 513 (two)
      - 0
      - 0
 
 No code moved under either ripple phase in any sample.
-In samples 1, 2 and 4 and the nominal run a code edge lies among the eight inputs, which are 1/8 LSB apart, so a shift of 1/8 LSB would have moved a code.
-Sample 3 has no edge among them, so it only bounds the shift by the distance from the inputs to the nearest edge.
-The DAC is extracted from its layout and the other blocks are schematics (``signoff sim studies/mismatch.toml supply_ripple --corner tt -j 2``, 16 minutes with three ngspice runs a sample).
+In every sample and the nominal run a code edge lies among the eight inputs, which are 1/8 LSB apart, so a shift of 1/8 LSB would have moved a code.
+Every cell is extracted from its layout, and each sample took 950 s to 1,340 s of CPU for its three runs beside other simulations on 8 cores (the same ``make mismatch`` run).

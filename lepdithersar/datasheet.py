@@ -184,6 +184,15 @@ def place(row, where, count, single):
     return f"{where}, worst of {count}" if count > 1 else where
 
 
+def unmeasured(row, values):
+    """A stretch row may lack a value and is then shown so; any other row must have one."""
+    if row["name"] in values:
+        return False
+    if row.get("stretch"):
+        return True
+    raise DatasheetError(f"row {row['name']} has no value in the run")
+
+
 def figure_table(rows, values, single):
     lines = [
         ".. list-table::",
@@ -199,8 +208,10 @@ def figure_table(rows, values, single):
         "     - Status",
     ]
     for name, row in rows.items():
-        if name not in values:
-            raise DatasheetError(f"row {name} has no value in the run")
+        if unmeasured(row, values):
+            lines += [f"   * - {name}", f"     - {row['figure']}", f"     - {source(row)}", "     - none",
+                      "     -", f"     - {limit_text(row)}", "     -", "     - not measured (stretch)"]
+            continue
         where, value = worst(row, values[name])
         spare = margin(row, value)
         status = "met" if spare >= 0 else "missed"
@@ -230,8 +241,9 @@ def bench_values(run, bench, corner="tt"):
 def readme_table(rows, values, single):
     lines = ["| Row | Worst | At | Limit | Status | Netlist |", "|---|---|---|---|---|---|"]
     for name, row in rows.items():
-        if name not in values:
-            raise DatasheetError(f"row {name} has no value in the run")
+        if unmeasured(row, values):
+            lines.append(f"| {name} | none | | {limit_text(row)} | not measured (stretch) | {source(row)} |")
+            continue
         where, value = worst(row, values[name])
         status = "met" if margin(row, value) >= 0 else "missed"
         if row.get("stretch"):

@@ -91,6 +91,15 @@ def test_missing_or_garbled_values_fail(tmp_path):
 def test_row_without_a_value_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.figure_table({"model_sndr": ROWS["model_sndr"]}, {}, set())
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.readme_table({"model_sndr": ROWS["model_sndr"]}, {}, set())
+
+
+def test_stretch_row_without_a_value_reads_not_measured():
+    rows = {"comparator_noise": ROWS["comparator_noise"]}
+    assert rows["comparator_noise"].get("stretch")
+    assert "not measured (stretch)" in datasheet.figure_table(rows, {}, set())
+    assert "| comparator_noise | none |" in datasheet.readme_table(rows, {}, set())
 
 
 def at_and_margin(table, name):

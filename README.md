@@ -64,7 +64,63 @@ Every transistor bench simulates the extracted cells (capacitance only), and the
 The rows in signoff/pending are the ones not met, each with its figure and cause.
 
 <!-- results table, written by python3 -m lepdithersar.datasheet -->
+Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an empty HOME (2026-12-25, 62.9 minutes, exit 0), every analog cell extracted.
+
+| Row | Worst | At | Limit | Status | Netlist |
+|---|---|---|---|---|---|
+| dc_linearity | 0.0012 | tt, worst of 3 | at most 1.5 LSB | met | extracted |
+| dither_half | 1.001 | ff_hot sample 1, worst of 24 | 0.65 to 1.35 | met | extracted |
+| dither_quarter | 0.9988 | ff_hot sample 2, worst of 24 | 0.65 to 1.35 | met | extracted |
+| dither_eighth | 1.002 | ff_hot sample 5, worst of 24 | 0.65 to 1.35 | met | extracted |
+| extended_step | 3 | tt | 2 to 4 LSB13 | met | extracted |
+| supply_ripple | 0 | tt, worst of 3 | at most 0.5 LSB | met | extracted |
+| analog_power | 2.787 | tt | at most 8 uW | met | extracted |
+| function_typical | 0 | tt | at most 1 LSB | met | extracted |
+| function_corners | 3 | tt, worst of 3 | 2 to 4 LSB13 | met | extracted |
+| model_sndr | 60.44 | ss_cold sample 2, worst of 10 | at least 57 dB | met | model, block runs extracted |
+| model_agreement | 0 | tt, worst of 3 | at most 1 LSB | met | extracted |
+| logic_bench | 0 | once, in Icarus | at most 0 | met | RTL and netlist in Icarus |
+| logic_reset | 0 | once, in Icarus | at most 0 | met | RTL and netlist in Icarus |
+| flow_setup_slack | 54.59 | slow and fast corners of the flow | at least 0 ns | met | routed logic, OpenROAD |
+| flow_hold_slack | 0.1449 | slow and fast corners of the flow | at least 0 ns | met | routed logic, OpenROAD |
+| flow_violations | 0 | slow and fast corners of the flow | at most 0 | met | routed logic, OpenROAD |
+| extended_enob | 11.27 | ff_hot, worst of 3 | at least 11.5 bit | missed (stretch) | model, block runs extracted |
+| comparator_noise | none | | at most 150 uV | not measured (stretch) | extracted |
+| carry_fewest | 2 | tt | at least 1 inputs | met | extracted |
+| carry_most | 2 | tt | at most 3 inputs | met | extracted |
+| plate_peak | 1.778 | ff_hot, worst of 3 | at most 1.98 V | met | extracted |
+| plate_low | -0.1253 | ff_hot, worst of 3 | at least -0.3 V | met | extracted |
+| plate_above_supply | 0.09527 | ss_cold, worst of 3 | at most 0.3 V | met | extracted |
+| plate_above_low_supply | 0.03133 | ff_hot vdd=1.62 | at most 0.3 V | met | extracted |
+| input_range | 1.217 | tt, worst of 3 | at least 1.2 V | met | extracted |
+| lsb_node_low | -0.06405 | ss_cold, worst of 3 | at least -0.1 V | met | extracted |
+| lsb_node_high | 1.226 | ff_hot, worst of 3 | at most 1.3 V | met | extracted |
+| lsb_section_weight | 0.9942 | ff_hot, worst of 3 | 0.99 to 1.01 | met | extracted |
+| dac_settling | 38 | ss_cold, worst of 3 | at most 300 ns | met | extracted |
+| comparator_decision | 19.13 | ss_cold, worst of 3 | at most 50 ns | met | extracted |
+| comparator_decision_budget | 19.13 | ss_cold, worst of 3 | at most 35 ns | met | extracted |
+| analog_power_budget | 2.787 | tt | at most 2.5 uW | missed | extracted |
+| comparator_input_cap | 23.71 | ff_hot, worst of 3 | at most 30 fF | met | extracted |
+| sampler_resistance | 38.73 | ss_cold, worst of 3 | at most 300 ohm | met | extracted |
+| sampler_stress | 2.018 | ff_hot, worst of 3 | at most 1.98 V | missed | extracted |
+| sampler_boosted_stress | 2.002 | ff_hot, worst of 3 | at most 1.98 V | missed | extracted |
+| sample_order | 12.51 | ff_hot, worst of 3 | at least 2 ns | met | extracted |
+| enable_order | 12.57 | ff_hot, worst of 3 | at least 2 ns | met | extracted |
+| release_order | 12.63 | ff_hot, worst of 3 | at least 2 ns | met | extracted |
+| lsb_hold_drift | 0.02025 | ff_hot vdd=1.62, worst of 2 | at most 0.0625 LSB | met | extracted |
+| track_leak | 0.06717 | ff_hot vdd=1.62 | at most 0.3 mV | met | extracted |
+| lsb_coupling | 0.00118 | once, on the extraction | at most 0.03 fF | met | extracted |
+| quarter_typical | 0.9999 | tt | 0.65 to 1.35 | met | extracted |
+| threshold_spread | 0.02955 | ff_hot, worst of 3 | at most 0.0625 LSB | met | model, block runs extracted |
+| residue_agreement | 0.1171 | ff_hot, worst of 3 | at most 0.15 LSB | met | extracted |
+| model_sndr_two_samples | 60.44 | ss_cold sample 2, worst of 2 | at least 57 dB | met | model, block runs extracted |
 <!-- end of the results table -->
+
+In that run the three corners read threshold_spread 0.0084, 0.0147 and 0.0295 LSB at tt, ss_cold and ff_hot, extended_carry read 4092 4092 4093 4093 4094 4094 4095 4095 4096 4096 4097 4097 4098 4098 4099 4099 (two inputs in every code), and every dc_codes input read its ideal code at every corner.
+The comparator decides a 20 uV input within 19.1 ns at ss_cold and takes 1.07 pJ a decision at tt, and its input capacitance is 23.7 fF at most.
+The Walden figure of merit is 31.9 fJ per step in native mode and 29.9 fJ in extended mode, from the analog power at tt and the model's ENOB at tt (doc/datasheet.rst).
+The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical, a bridge of two units fails model_sndr_two_samples, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
+comparator_noise, a stretch row, gave no value at tt and ss_cold in that run, because the frozen extracted core stopped in its first transient steps; the bench has carried `.option rshunt=1e14` since, and `signoff sim signoff/lepdithersar.toml comparator_noise --corner C` then read 89.0, 62.6 and 133.5 uV at tt, ss_cold and ff_hot (CI was not run again).
 
 ## Model
 
@@ -85,7 +141,7 @@ The model bench (`python3 -m lepdithersar.model_bench`) makes its own block runs
 | threshold of each decision position | the position runs (lepdithersar/position_runs.py, benches/positions.spice), on nominal devices only |
 
 The continuous models that the sign-off simulates give cap_mim_m3_1 a mismatch of 0.47 % um (0.16 % for the 3 um unit), and the older card under libs.ref 2.8 % um.
-The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure (55.1 dB at worst).
+The bench adds the difference of the two spreads to each weight in ten seeded draws and prints the worst native SNDR as native_sndr_older_card_db, a margin figure (54.8 dB at worst in the CI run of commit 8d7f2ef).
 The model leaves out the sampler's distortion and reference settling.
 
 The comparator's threshold is not the same for every decision, because the kick at the start of an evaluation depends on the DAC code.
@@ -100,7 +156,7 @@ The position runs measure the threshold at nine decision positions (lepdithersar
 | third_up, third_down | 3 | after a 128 LSB step up or down |
 | last_kept, last_cleared | 10 | after decisions 2 to 9 all kept or all cleared their bit (codes 511 and 513) |
 
-Each run is a block of the analog core (lepdithersar_core: both samplers driven through the input's source impedance, the extracted DAC with its pre-drivers, the comparator and the phase generator) with the logic's outputs as waveforms through the kit's buffers at the logic's own timing.
+Each run is a block of the analog core (lepdithersar_core: both samplers driven through the input's source impedance, the DAC with its pre-drivers, the comparator and the phase generator, every cell extracted) with the logic's outputs as waveforms through the kit's buffers at the logic's own timing.
 It starts with one clock of hold, so that the sampler's bootstrap capacitor charges as after any frame, and stops at the measured decision.
 The search starts at the flip that the model predicts from its weights and comparator-alone threshold, steps out until the decision changes and bisects to 1/128 LSB.
 The runs use KLU at reltol 5e-6, vntol 1e-8 and abstol 1e-14, because at the converter's reltol 5e-5 a decision within about 1 LSB of its threshold is decided by the solver (doc/failures.rst).
@@ -196,8 +252,8 @@ The command benches write the parent into their decks (lepdithersar.spice.parent
 The nets that show a conversion are xadc.top_p and xadc.top_n (the comparator inputs), xadc.xcore.xdac.lsb_p and xadc.xcore.xdac.lsb_n (the LSB-section nodes), xadc.b9 to xadc.b0 (the DAC code) and v(code), the output code read as one voltage.
 
 Studies run outside CI and are recorded with their commands.
-doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (4.52 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`).
-Both were run on earlier cells, the comparator before its longer integration and the DAC before its met2 sheet, and have not been run again.
+doc/crossings.rst holds the block benches at six crossings outside the sign-off corners (`make crossings`), and doc/mismatch.rst the comparator offset over 20 samples (6.44 mV sigma) and supply_ripple over 4 samples at tt (`make mismatch`), both run on the extracted core at commit 40d5880.
+At the crossings every row is met but sampler_stress, at the three crossings with a 1.98 V supply (2.018 V to 2.039 V), and under mismatch no code moved under either ripple phase.
 studies/kick_charge.toml runs studies/kick_charge.sp, the charge that the comparator draws from ideal inputs between its clock edge and the parting of its outputs, at three common modes and after balanced and full-scale decisions (`signoff sim studies/kick_charge.toml kick_charge --corner tt`).
 `signoff sim signoff/dac.toml driver_resistance --corner tt` prints the on-resistance of the pull-up and pull-down of bits 9 to 4 at both supply ends, on the extracted DAC with its own pre-drivers.
 studies/fixture_settings.py runs converter benches with other solver settings of the converter fixture, each in a copy of the tree, and prints their codes against a reference and their CPU; its runs are recorded in doc/failures.rst.
@@ -205,50 +261,54 @@ studies/fixture_settings.py runs converter benches with other solver settings of
 ## Simulation time
 
 Every ngspice run prints its own CPU time (benches/cputime.sh at the end of each .control block), and every command bench the CPU time of itself and its runs, because the sign-off records only wall time.
-`python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault, with the position runs on a line of their own, and .ci/run prints that table and its own CPU time at the end.
+`python3 -m lepdithersar.cputime build/signoff/lepdithersar` sums them bench by bench and fault by fault, with the position runs on a line of their own, and .ci/run prints that table, the CPU and wall time of each configuration and its own CPU time at the end.
 
-.ci/run gives each sign-off as many jobs as `nproc` reports, and every command bench runs its decks one after another, so no more ngspice processes than cores run at once (the flow takes one core as well).
-A run takes more CPU when more processes share the machine: dc_codes at tt took 478 s inside the sign-off run of commit ec1ce4d with twelve jobs on 8 cores, 429 s beside six other simulations, and 204 s in a 2-core run of commit d43abd7, with one other simulation beside it.
+### Frame time
 
-`.ci/run` in a clean clone of commit 53a8bb1 restricted to two cores (`taskset -c 0,1`, with no other simulation on those cores, an empty HOME, 2026-12-25) exited 0 after 82.4 minutes (4,942 s) and 9,600 s of CPU (user and system time of .ci/run and its children: 9,465 s and 135 s).
-signoff/dac.toml gave SIGNOFF PASS, and signoff/lepdithersar.toml SIGNOFF OPEN with sampler_stress in signoff/pending; its spec check took 4,676 s with two jobs.
-The sign-off was seen to start its benches in the order of their rows, the locked rows first, so extended_carry, whose four runs go one after another, has its rows first among the project rows; in this run it started 58 minutes in and ended 3 minutes after the last other bench.
+`python3 studies/frame_time.py OUT` runs dc_codes at tt in two copies of the tree side by side, one with every cell extracted and one with the DAC alone extracted.
+At commit 40d5880, on 8 cores beside other simulations, the eight codes were the same (12 155 298 441 584 727 870 1013), and a frame took 51.2 s of CPU with every cell extracted against 37.3 s with the DAC alone (466 s and 339 s for the bench's 9.1 frames).
+A position run (first_after_low at tt) took 1.5 times the CPU with the extracted sampler as with its schematic, for the same 9,241 time points and 33,308 iterations, and the extra time was in the matrix load (46 s against 28 s, ngspice's rusage).
+The converter fixture and the position runs carry `.options rshunt=1e14`, without which klu fails to converge with the extracted sampler (doc/failures.rst).
+
+### CI time
+
+`.ci/run` in a clean clone of commit 8d7f2ef on 8 cores (an empty HOME, 2026-12-25, one other simulation beside it for its first ten minutes) exited 0 after 62.9 minutes and 18,279 s of CPU (user and system time of .ci/run and its children), over the 30 minutes and 12,400 s it aims at, so both stand in signoff/pending.
+The four analog configurations ran side by side, two jobs each, in 4.1 minutes, and each gave SIGNOFF PASS; signoff/lepdithersar.toml gave SIGNOFF OPEN with the three rows of signoff/pending, in 58.7 minutes with five jobs and extended_carry's four runs side by side.
+
+| Configuration | CPU (s) | Wall (s) |
+|---|---|---|
+| signoff/comparator.toml | 51 | 33 |
+| signoff/dac.toml | 470 | 246 |
+| signoff/nonoverlap.toml | 36 | 23 |
+| signoff/sampler.toml | 50 | 33 |
+| signoff/lepdithersar.toml | 17,661 | 3,520 |
+
 The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run, with its smallest lines merged):
 
 | Bench | Where | Runs | CPU (s) | Share |
 |---|---|---|---|---|
-| model position runs | 3 corners | 125 | 2,140 | 23.3 % |
-| supply_ripple (three runs a corner) | 3 corners | 3 | 1,836 | 20.0 % |
-| extended_carry (four runs) | tt | 1 | 1,387 | 15.1 % |
-| extended_step | 3 corners | 3 | 762 | 8.3 % |
-| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 732 | 8.0 % |
-| dc_codes | 3 corners | 3 | 713 | 7.8 % |
-| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 477 | 5.2 % |
-| model (block runs and the model) | 3 corners, 10 samples | 13 | 381 | 4.1 % |
-| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 355 | 3.9 % |
-| power | tt | 1 | 102 | 1.1 % |
-| flow | | 1 | 87 | 0.9 % |
-| comparator_delay, sampler_switch, nonoverlap_timing, track_leak, logic, comparator_noise, dac_coupling | | 15 | 137 | 1.5 % |
-| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 75 | 0.8 % |
-| all simulations | | | 9,184 | 100 % |
+| model position runs | 3 corners | 125 | 4,059 | 23.0 % |
+| supply_ripple (three runs a corner) | 3 corners | 3 | 3,716 | 21.1 % |
+| extended_carry (four runs) | tt | 1 | 2,854 | 16.2 % |
+| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 1,603 | 9.1 % |
+| extended_step | 3 corners | 3 | 1,458 | 8.3 % |
+| dc_codes | 3 corners | 3 | 1,203 | 6.8 % |
+| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 755 | 4.3 % |
+| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 699 | 4.0 % |
+| model (block runs and the model) | 3 corners, 10 samples | 13 | 665 | 3.8 % |
+| power | tt | 1 | 198 | 1.1 % |
+| flow | | 1 | 110 | 0.6 % |
+| comparator_delay, sampler_switch, track_leak, nonoverlap_timing, logic, comparator_noise, dac_coupling | | 15 | 168 | 1.0 % |
+| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 121 | 0.7 % |
+| all simulations | | | 17,609 | 100 % |
 
-A command bench counts as one run of its corner; the position runs are counted one by one and are left out of the model's line.
-The benches of the whole converter (dc_codes, extended_step, supply_ripple, model_agreement, extended_carry, power and plate_voltages, 27 converter runs) took 5,886 s and the position runs 2,140 s, 87 % of the whole between them.
-The model's line holds the worst of 14 sign patterns of the position offsets for each mismatch sample, about 2.5 s of the model a sample.
-The run as a whole stayed well inside CI's 120 minutes on two cores, but its 9,600 s of CPU are over the 7,200 s that CI aims at, so ci:cpu_seconds stays in signoff/pending.
-The rest of it was not found in the configuration: the three planted faults rerun one dither_weights run, two model samples and the logic bench, the frame that a converter run discards is its first conversion from reset, kept so that every input is converted as in use, and the one repeated run, model_agreement's converter run at the dc_codes inputs, cannot be shared, since the sign-off runs each bench in its own folder and the locked rows dc_linearity and model_agreement each name a figure of their own bench.
-The kick is cured, but a looser converter fixture still moves codes at the carry (below), so the solver tolerance gives no CPU back.
+Against the clean-clone run of commit 53a8bb1 on two cores (9,184 s in simulations, the DAC alone extracted), the converter runs and the position runs take about twice the CPU: 1.37 and 1.5 times from the extracted cells, and the rest because five to eight simulations shared the machine (dc_codes at tt once took 478 s beside eleven others and 204 s beside one).
+The run was not repeated on two cores.
+The sign-off started extended_carry 38 minutes into its run, so the three cores that .ci/run holds for the carry's side-by-side runs stood idle until then, and it ended with the model's position runs, which go one after another.
 
-The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs (doc/failures.rst).
-They were held against a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot (`python3 studies/fixture_settings.py`, doc/failures.rst), where they read 5 and 0 of the sixteen inputs off the reference before the kick's cure and none at either corner after it.
-ngspice holds trtol at 1 in every deck with the d_cosim logic, and `.options xtrtol=7` took 40 % less CPU but read 13 and 14 inputs off, since trtol also scales the charge tolerance of the floating top plates.
-With chgtol=1e-16 beside it every code came back, at 1.6 times the CPU, so the fixture keeps its settings.
-reltol 1e-4 is not usable: side by side, extended_carry read 10 of its 16 inputs off the reference at tt and at ff_hot on the cured design, with a code five inputs wide at tt and codes out of order at ff_hot (doc/failures.rst).
-dc_codes, supply_ripple and extended_step stop one clock after their last code is registered instead of half a frame later, and side by side at tt they read the same codes, residues and lsb range as before.
-The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5; reltol 5e-7 moved no threshold by more than 2e-5 LSB at 1.7 times the CPU.
-The DAC block runs (benches/model_dac.spice and dither_weights) use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, which gave every step and ratio of reltol 1e-5, vntol 1e-8 and chgtol 1e-18 to five or six digits at tt.
-nonoverlap_timing takes a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of a step of 0.05 ns.
-A planted fault reruns every sample of its row, so the wiring fault of the dither caps is aimed at quarter_typical (one run at tt) and the bridge of two units at model_sndr_two_samples, the first two samples of model_sndr at ss_cold.
+The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs, and read every input of a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot on the cured comparator, while reltol 1e-4 read 10 of 16 inputs off it (doc/failures.rst).
+The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5.
+The DAC block runs use KLU at reltol 3e-5, vntol 1e-7 and chgtol 1e-16, and nonoverlap_timing a largest step of 0.25 ns, which reads the phase gaps within 0.15 ns of a step of 0.05 ns.
 
 ## Use
 
@@ -257,7 +317,7 @@ The converter at typical, one DC-code run and one extended-mode run, with every 
     make typical
 
 It prints every figure and row, and leaves the table in build/typical/spec/table.md, every value in build/typical/spec/values.csv, and each run's deck and log in build/typical/spec/BENCH/CORNER.
-{typical}
+In the clean clone of commit 8d7f2ef, after its CI run and with nothing else running on 8 cores, it exited 0 in 6.5 minutes and 730 s of CPU, the layouts already drawn by that run.
 
 One converter frame at tt on the extracted core with every node saved, for debugging:
 
