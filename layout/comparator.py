@@ -6,8 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from kit import (CONTACT_ROW, Canvas, Transposed, contact_row, gate_contact, read_subckt,
-                 tap_row, transistor, via_array)
+from kit import (CONTACT_ROW, Canvas, Transposed, contact_row, gate_contact, mim_cap,
+                 read_subckt, tap_row, transistor)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout"
@@ -241,15 +241,7 @@ def core_half(canvas, names, devices, caps):
     # integration cap: capm top plate on the x node through a met4 tab, met3 bottom plate on vssa
     cap = caps[n["cap"]]
     side = cap["w"]
-    cap_right = CAP_LEFT + side
-    canvas.rect("capm", CAP_LEFT, CAP_BOTTOM, cap_right, CAP_BOTTOM + side)
-    canvas.rect("met3", CAP_LEFT - 0.14, CAP_BOTTOM - 0.14, cap_right + 0.14, CAP_BOTTOM + side + 0.14)
-    positions = via_array(side)
-    for x in positions:
-        for y in positions:
-            canvas.rect("via3", CAP_LEFT + x, CAP_BOTTOM + y, CAP_LEFT + x + 0.2, CAP_BOTTOM + y + 0.2)
-    low, high = positions[0] - 0.1, positions[-1] + 0.3
-    canvas.rect("met4", CAP_LEFT + low, CAP_BOTTOM + low, CAP_LEFT + high, CAP_BOTTOM + high)
+    mim_cap(canvas, CAP_LEFT, CAP_BOTTOM, side, side)
     tab_y = CAP_BOTTOM + side / 2
     canvas.rect("met2", X_RISER - 0.16, X_TRACK, X_RISER + 0.16, tab_y + 0.2)
     via2(canvas, X_RISER, tab_y)

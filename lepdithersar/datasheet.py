@@ -5,6 +5,7 @@ RUN is the folder of `signoff run signoff/lepdithersar.toml` (build/signoff/lepd
 """
 
 import csv
+import functools
 import math
 import re
 import sys
@@ -115,9 +116,14 @@ def included_files(path, seen=None):
     return seen
 
 
+@functools.lru_cache
+def configuration(path):
+    return tomllib.loads(Path(path).read_text())
+
+
 def bench_cells(bench, config=CONFIG):
     """The library cells that a bench simulates: those its deck defines by include, or its list."""
-    data = tomllib.loads(Path(config).read_text())
+    data = configuration(config)
     library = data["library"]["cells"]
     entries = {entry["name"]: entry for entry in data.get("bench", [])}
     if bench not in entries:
@@ -133,7 +139,7 @@ def bench_cells(bench, config=CONFIG):
 
 
 def drawn_cells(config=CONFIG):
-    data = tomllib.loads(Path(config).read_text())
+    data = configuration(config)
     return {entry["name"] for entry in data.get("cell", []) if entry.get("layout")}
 
 
@@ -184,6 +190,11 @@ def place(row, where, count, single):
     return f"{where}, worst of {count}" if count > 1 else where
 
 
+def status_text(row, spare):
+    status = "met" if spare >= 0 else "missed"
+    return f"{status} (stretch)" if row.get("stretch") else status
+
+
 def unmeasured(row, values):
     """A stretch row may lack a value and is then shown so; any other row must have one."""
     if row["name"] in values:
@@ -214,9 +225,7 @@ def figure_table(rows, values, single):
             continue
         where, value = worst(row, values[name])
         spare = margin(row, value)
-        status = "met" if spare >= 0 else "missed"
-        if row.get("stretch"):
-            status = f"{status} (stretch)"
+        status = status_text(row, spare)
         lines += [
             f"   * - {name}",
             f"     - {row['figure']}",
@@ -245,9 +254,7 @@ def readme_table(rows, values, single):
             lines.append(f"| {name} | none | | {limit_text(row)} | not measured (stretch) | {source(row)} |")
             continue
         where, value = worst(row, values[name])
-        status = "met" if margin(row, value) >= 0 else "missed"
-        if row.get("stretch"):
-            status = f"{status} (stretch)"
+        status = status_text(row, margin(row, value))
         lines.append(f"| {name} | {number(value)} | {place(row, where, len(values[name]), single)} "
                      f"| {limit_text(row)} | {status} | {source(row)} |")
     return "\n".join(lines)
@@ -386,9 +393,10 @@ def main(run, description, output=ROOT / "doc" / "datasheet.rst", readme=README)
     run = Path(run)
     rows = rows_of()
     values = read_values_csv(run / "spec" / "values.csv")
-    write_readme(readme_table(rows, values, single_benches()), description, readme)
+    single = single_benches()
+    write_readme(readme_table(rows, values, single), description, readme)
     text = TEMPLATE.read_text()
-    for key, content in (("figures", figure_table(rows, values, single_benches())), ("power", power_table(run)),
+    for key, content in (("figures", figure_table(rows, values, single)), ("power", power_table(run)),
                          ("walden", walden_table(run)),
                          ("area", area_table(run)), ("older_card", older_card_text(run)),
                          ("run", description)):

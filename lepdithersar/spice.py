@@ -1,5 +1,6 @@
 """Decks of the command benches, run in the sign-off's folder."""
 
+import functools
 import os
 import re
 import subprocess
@@ -29,6 +30,7 @@ def root_variable(root):
     return [".control", f'setcs ROOT = "{root}"', ".endc"]
 
 
+@functools.lru_cache
 def parent_cells():
     """The comparator over its two drawn leaves, which the sign-off's netlist does not hold."""
     path = Path(__file__).resolve().parent.parent / "cells" / "comparator.spice"
