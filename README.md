@@ -235,6 +235,7 @@ The command benches write the parent into their decks (lepdithersar.spice.parent
 | extended_step | converter, both modes | 13-bit step for inputs 3/8 LSB apart, agreement of the modes | all | 11.6 frames |
 | extended_carry | converter, extended, command bench | fewest and most of sixteen inputs 1/16 LSB apart held by any code across the mid-scale carry | tt | four runs of 17 frames, one after another |
 | supply_ripple | converter, native, command bench | mean shift of eight mid-scale codes under 50 mV of ripple, two phases | all | three runs of 9.5 frames, one after another |
+| first_sample | converter, native | first output sample after power-up against the second, inputs near both ends of the range | all, and tt at 1.62 V | 2.1 frames, one run an input |
 | plate_voltages | converter, native | peak and lowest plate voltages with full-scale steps in alternate frames | all, and ff_hot at 1.62 V | 4 frames |
 | power | converter, native | analog power from vdda and vref over three frames | tt | 4 frames |
 | dither_weights | dac with its next stages | dither ratios, lsb_section_ratio, b9 settling, hold drift | all, 8 samples, and ff_hot at 1.62 V | 46 us |
