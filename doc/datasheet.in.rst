@@ -77,7 +77,11 @@ The logic acts on rising clock edges and the comparator decides on falling edges
 
 In native mode done comes every frame (100 kS/s).
 In extended mode it comes after every fourth frame (25 kS/s), and the code is 8 N0 + 4 b2 + 2 b3 + b4, where N0 is the first pass's code and each b is 1 when its pass's code does not fall below N0.
-After reset the first done comes at the end of the first complete output sample.
+While rst_n is low the sampler holds, the DAC holds code 512 and the sampler's bootstrap capacitors charge.
+rst_n must be held low while vdda and vddd ramp up, and it may be released as soon as both are within their range.
+The first track then starts at the next rising clock edge and lasts two clocks, one fewer than in later frames.
+After reset the first done comes at the end of the first complete output sample, on the 13th rising clock edge after the release in native mode.
+The rows first_sample and first_sample_low_supply hold that first sample within 1.5 LSB of the second, with vdda, vddd and vref ramped from 0 V in 1 us, rst_n released 1 ns after they arrive and the first rising edge 20 ns later.
 
 Electrical characteristics
 --------------------------

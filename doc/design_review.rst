@@ -205,3 +205,8 @@ The table keeps the failing case, its severity, the fix and the test or run that
      - minor
      - `make debug` runs one converter frame at tt on the extracted core with every node saved, into build/debug/spec/debug_frame/tt/debug_frame.raw.
      - The make debug run recorded in the README (Use).
+   * - h
+     - First output sample after power-up 134 LSB off at 1.62 V, because reset held track high and bootstrap capacitors charge only in hold.
+     - serious
+     - Reset holds track low.
+     - first_sample, first_sample_low_supply and the logic bench's check of track in reset.

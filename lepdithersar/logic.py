@@ -83,8 +83,9 @@ class Plan:
 
     @property
     def checks(self):
-        # done timing and code of each sample, no done before each reset, the done count
-        return 2 * self.samples + self.aborts + 1
+        # done timing and code of each sample, no done and no track in each reset, no track in
+        # the first reset, the done count
+        return 2 * self.samples + 2 * self.aborts + 2
 
 
 def sample_clocks(mode):

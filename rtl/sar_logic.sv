@@ -46,12 +46,13 @@ module sar_logic (
   end
 
   // frame and pass counters
+  // reset holds the sampler open, because its bootstrap capacitors charge only in hold
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       step <= 4'd0;
       pass <= 2'd0;
       extended <= 1'b0;
-      track <= 1'b1;
+      track <= 1'b0;
       convert <= 1'b0;
     end else begin
       step <= next_step;

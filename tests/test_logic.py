@@ -58,7 +58,7 @@ def test_written_file_holds_the_lines(tmp_path):
 
 def test_plan_counts_checks_and_frames():
     _, plan = logic.vector_lines(SMALL_EVENTS)
-    assert (plan.samples, plan.aborts, plan.frames, plan.checks) == (4, 1, 10, 10)
+    assert (plan.samples, plan.aborts, plan.frames, plan.checks) == (4, 1, 10, 12)
 
 
 def test_mode_switch_is_written():
@@ -114,7 +114,7 @@ def test_cases_cover_both_dacs_and_every_fraction():
 def test_clean_bench_reads_zero():
     _, plan = logic.vector_lines(SMALL_EVENTS)
     counts = logic.read_bench(case("bench_clean.log"), plan)
-    assert counts == {"samples": 4, "done_pulses": 4, "checks": 10, "failures": 0}
+    assert counts == {"samples": 4, "done_pulses": 4, "checks": 12, "failures": 0}
 
 
 def test_two_wrong_codes_read_two():
@@ -138,8 +138,8 @@ def test_truncated_output_fails():
 @pytest.mark.parametrize("old, new", [
     ("failures = 2", "failures = two"),
     ("failures = 2", "failures = -2"),
-    ("checks = 10\n", ""),
-    ("checks = 10\n", "checks = 10\nchecks = 10\n"),
+    ("checks = 12\n", ""),
+    ("checks = 12\n", "checks = 12\nchecks = 12\n"),
     ("samples = 4\n", "samples = 4\nsegmentation fault\n"),
     ("mismatch: sample 2 mode 1 input 0.300000: code 4098, model 4099\n", ""),
 ])

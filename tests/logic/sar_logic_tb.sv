@@ -94,7 +94,9 @@ module sar_logic_tb;
 
   task automatic run_abort(input logic sample_mode, input real input_lsb, input int clocks);
     int early;
+    int tracking;
     early = 0;
+    tracking = 0;
     mode = sample_mode;
     applied = input_lsb;
 
@@ -113,17 +115,21 @@ module sar_logic_tb;
     repeat (2) begin
       @(negedge clk);
       if (done !== 1'b0) early++;
+      if (track !== 1'b0) tracking++;
     end
     #(PERIOD / 4);
     rst_n = 1'b1;
 
     check(early == 0, $sformatf("reset after %0d clocks of mode %0d: done in %0d clocks",
                                 clocks, sample_mode, early));
+    check(tracking == 0, $sformatf("reset after %0d clocks of mode %0d: track in %0d clocks",
+                                   clocks, sample_mode, tracking));
   endtask
 
   // vectors
   int file;
   int count;
+  int first_tracking = 0;
   string path;
   string word;
   string rest;
@@ -139,7 +145,11 @@ module sar_logic_tb;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
 
-    repeat (3) @(negedge clk);
+    repeat (3) begin
+      @(negedge clk);
+      if (track !== 1'b0) first_tracking++;
+    end
+    check(first_tracking == 0, $sformatf("first reset: track in %0d clocks", first_tracking));
     #(PERIOD / 4);
     rst_n = 1'b1;
 

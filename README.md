@@ -30,9 +30,10 @@ The analog blocks are hand-written SPICE on the kit's devices, the conversion lo
 | sar_logic | rtl/sar_logic.sv | flow/run.py | 14-clock frames, SAR register, four-pass dither search, output register |
 | top | cells/lepdithersar.spice | | the logic in d_cosim, the kit buffers and the analog core lepdithersar_core (the blocks and estimated wires between them); the testbench includes the leaf cells |
 
-No block is a feedback amplifier and none is self-biased: the comparator is clocked, and every switch and driver is set by the phases or the logic.
-So no stability or start-up row applies.
-The one block that must charge up from nothing is the bootstrap capacitor of the sampler, and sampler_switch ramps the supplies from 0 V so that it starts empty and prints its charge at the start of every track phase.
+No block is a feedback amplifier and none is self-biased: the comparator is clocked, and every switch and driver is set by the phases or the logic, so no stability row applies.
+The one node that must charge up from nothing is the sampler's bootstrap capacitor, which charges only in hold, and the logic holds the sampler in hold while rst_n is low.
+first_sample is the start-up bench: the converter is powered up from 0 V, rst_n is released as the supplies arrive, and the first output sample must lie within 1.5 LSB of the second at every corner and with typical devices at 1.62 V (rows first_sample and first_sample_low_supply).
+sampler_switch also ramps its supplies from 0 V, holds the sampler for three clocks before the first track, and prints the capacitor's charge at the start of every track phase.
 
 ## Ports
 
@@ -181,7 +182,7 @@ Those offsets spread 0.148 LSB there against 0.032 LSB for the comparator thresh
 ## Logic and flow
 
 `python3 -m lepdithersar.logic` (`make logic`) writes 700 output samples from the model, with an ideal DAC and with one whose bits 9 and 8 and dither weights are off by the amounts the model once read on the drawn DAC.
-tests/logic/sar_logic_tb.sv drives comp from the logic's own bits and dither through those weights, as the comparator would decide at each falling edge, and checks every code and every done pulse.
+tests/logic/sar_logic_tb.sv drives comp from the logic's own bits and dither through those weights, as the comparator would decide at each falling edge, and checks every code and every done pulse, and that track stays low in every reset.
 The samples cover both modes, every dither fraction, both ends of the range, 19 carries, mode changes and resets in mid-frame, on the RTL and on a Yosys netlist of sky130_fd_sc_hd cells simulated with the kit's Verilog models.
 tests/logic/sar_logic_reset_tb.sv counts every output bit that is X or Z from the release of reset through the first frame, in both modes.
 
