@@ -344,6 +344,7 @@ doc/datasheet.rst is written from a sign-off run, for example after `make signof
 
 from the template doc/datasheet.in.rst.
 `make layout` draws every cell, `make crossings` and `make mismatch` run the two studies, and `make signoff` runs the sign-off of the converter.
+A single bench runs with `signoff sim signoff/lepdithersar.toml BENCH --corner tt`, and first_sample takes its input from its rows, so by hand it needs `--at first_input=1.139286,-1.139286`.
 
 The project needs `signoff`, the sign-off command installed with the design tools, besides ngspice with XSPICE, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with pip, and KLayout's Python ($PYTHON_EXE) for the layout plot.
 `signoff run signoff/lepdithersar.toml` runs every bench at the corners of the specification and holds each figure to its limit.
