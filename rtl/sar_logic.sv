@@ -46,7 +46,7 @@ module sar_logic (
   end
 
   // frame and pass counters
-  // reset holds the sampler open, because its bootstrap capacitors charge only in hold
+  // reset keeps the sampler in hold, where its bootstrap capacitors charge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       step <= 4'd0;
