@@ -77,12 +77,16 @@ The logic acts on rising clock edges and the comparator decides on falling edges
 
 In native mode done comes every frame (100 kS/s).
 In extended mode it comes after every fourth frame (25 kS/s), and the code is 8 N0 + 4 b2 + 2 b3 + b4, where N0 is the first pass's code and each b is 1 when its pass's code does not fall below N0.
-After reset the first done comes at the end of the first complete output sample.
+While rst_n is low the sampler holds, the DAC holds code 512 and the sampler's bootstrap capacitors charge.
+rst_n must be held low while vdda and vddd ramp up, and it may be released as soon as both are within their range.
+The first track then starts at the next rising clock edge and lasts two clocks, one fewer than in later frames.
+After reset the first done comes at the end of the first complete output sample, on the 13th rising clock edge after the release in native mode.
+The rows first_sample and first_sample_low_supply hold that first sample within 1.5 LSB of the second, with vdda, vddd and vref ramped from 0 V in 1 us, rst_n released 1 ns after they arrive and the first rising edge 20 ns later.
 
 Electrical characteristics
 --------------------------
 
-Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an empty HOME (2026-12-25, 62.9 minutes, exit 0), every analog cell extracted.
+Written from `.ci/run` in a clean clone of commit df85882 on 8 cores with an empty HOME (2026-12-26, 86.2 minutes, exit 0), every analog cell extracted.
 Each row shows the worst reading over its corners (tt: 1.8 V, 25 C; ss_cold: 1.62 V, -40 C, slow devices, high passives; ff_hot: 1.98 V, 125 C, fast devices, low passives), its mismatch samples and its extra supplies.
 The margin is the distance inside the nearer limit in the row's unit.
 Every analog leaf cell is drawn and extracted (capacitance only), and every transistor bench simulates the extracted cells it holds, so the Source column reads extracted for each of them.
@@ -216,10 +220,10 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - flow_hold_slack
      - flow.hold_slack_ns
      - routed logic, OpenROAD
-     - 0.1449
+     - 0.1325
      - slow and fast corners of the flow
      - at least 0 ns
-     - 0.145
+     - 0.133
      - met
    * - flow_violations
      - flow.route_violations
@@ -240,11 +244,11 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - comparator_noise
      - comparator_noise.input_noise_uv
      - extracted
-     - none
-     -
+     - 133.5
+     - ff_hot, worst of 3
      - at most 150 uV
-     -
-     - not measured (stretch)
+     - 16.5
+     - met (stretch)
    * - carry_fewest
      - extended_carry.fewest_inputs
      - extracted
@@ -261,6 +265,22 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - at most 3 inputs
      - 1
      - met
+   * - first_sample
+     - first_sample.first_error_lsb
+     - extracted
+     - 0
+     - tt first_input=1.139286, worst of 6
+     - at most 1.5 LSB
+     - 1.5
+     - met
+   * - first_sample_low_supply
+     - first_sample.first_error_lsb
+     - extracted
+     - 0
+     - tt first_input=1.139286 vdd=1.62, worst of 2
+     - at most 1.5 LSB
+     - 1.5
+     - met
    * - plate_peak
      - plate_voltages.max_v
      - extracted
@@ -272,7 +292,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - plate_low
      - plate_voltages.min_v
      - extracted
-     - -0.1253
+     - -0.1254
      - ff_hot, worst of 3
      - at least -0.3 V
      - 0.175
@@ -280,7 +300,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - plate_above_supply
      - plate_voltages.above_supply_v
      - extracted
-     - 0.09527
+     - 0.09534
      - ss_cold, worst of 3
      - at most 0.3 V
      - 0.205
@@ -307,7 +327,7 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
      - -0.06405
      - ss_cold, worst of 3
      - at least -0.1 V
-     - 0.036
+     - 0.0359
      - met
    * - lsb_node_high
      - dc_codes.lsb_max_v
@@ -456,10 +476,10 @@ Comparator noise is an estimate from .noise, since ngspice has no periodic noise
    * - residue_agreement
      - model_agreement.residue_agreement_lsb
      - extracted
-     - 0.1171
+     - 0.117
      - ff_hot, worst of 3
      - at most 0.15 LSB
-     - 0.0329
+     - 0.033
      - met
    * - model_sndr_two_samples
      - model.native_sndr_db
@@ -561,10 +581,10 @@ Area
      - 117
      - drawn, 18.4 um x 6.3 um
    * - sar_logic
-     - 6,780
+     - 6,777
      - die of the routed flow
    * - total of the blocks
-     - 36,120
+     - 36,116
      - before the core is assembled
 
 Each block is given by the bounding box of its drawn cell, and the core is not yet assembled, so the total leaves out the wiring and spacing between the blocks.

@@ -65,7 +65,7 @@ Every transistor bench simulates the extracted cells (capacitance only), and the
 The rows in signoff/pending are the ones not met, each with its figure and cause.
 
 <!-- results table, written by python3 -m lepdithersar.datasheet -->
-Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an empty HOME (2026-12-25, 62.9 minutes, exit 0), every analog cell extracted.
+Written from `.ci/run` in a clean clone of commit df85882 on 8 cores with an empty HOME (2026-12-26, 86.2 minutes, exit 0), every analog cell extracted.
 
 | Row | Worst | At | Limit | Status | Netlist |
 |---|---|---|---|---|---|
@@ -83,15 +83,17 @@ Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an emp
 | logic_bench | 0 | once, in Icarus | at most 0 | met | RTL and netlist in Icarus |
 | logic_reset | 0 | once, in Icarus | at most 0 | met | RTL and netlist in Icarus |
 | flow_setup_slack | 54.59 | slow and fast corners of the flow | at least 0 ns | met | routed logic, OpenROAD |
-| flow_hold_slack | 0.1449 | slow and fast corners of the flow | at least 0 ns | met | routed logic, OpenROAD |
+| flow_hold_slack | 0.1325 | slow and fast corners of the flow | at least 0 ns | met | routed logic, OpenROAD |
 | flow_violations | 0 | slow and fast corners of the flow | at most 0 | met | routed logic, OpenROAD |
 | extended_enob | 11.27 | ff_hot, worst of 3 | at least 11.5 bit | missed (stretch) | model, block runs extracted |
-| comparator_noise | none | | at most 150 uV | not measured (stretch) | extracted |
+| comparator_noise | 133.5 | ff_hot, worst of 3 | at most 150 uV | met (stretch) | extracted |
 | carry_fewest | 2 | tt | at least 1 inputs | met | extracted |
 | carry_most | 2 | tt | at most 3 inputs | met | extracted |
+| first_sample | 0 | tt first_input=1.139286, worst of 6 | at most 1.5 LSB | met | extracted |
+| first_sample_low_supply | 0 | tt first_input=1.139286 vdd=1.62, worst of 2 | at most 1.5 LSB | met | extracted |
 | plate_peak | 1.778 | ff_hot, worst of 3 | at most 1.98 V | met | extracted |
-| plate_low | -0.1253 | ff_hot, worst of 3 | at least -0.3 V | met | extracted |
-| plate_above_supply | 0.09527 | ss_cold, worst of 3 | at most 0.3 V | met | extracted |
+| plate_low | -0.1254 | ff_hot, worst of 3 | at least -0.3 V | met | extracted |
+| plate_above_supply | 0.09534 | ss_cold, worst of 3 | at most 0.3 V | met | extracted |
 | plate_above_low_supply | 0.03133 | ff_hot vdd=1.62 | at most 0.3 V | met | extracted |
 | input_range | 1.217 | tt, worst of 3 | at least 1.2 V | met | extracted |
 | lsb_node_low | -0.06405 | ss_cold, worst of 3 | at least -0.1 V | met | extracted |
@@ -113,7 +115,7 @@ Written from `.ci/run` in a clean clone of commit 8d7f2ef on 8 cores with an emp
 | lsb_coupling | 0.00118 | once, on the extraction | at most 0.03 fF | met | extracted |
 | quarter_typical | 0.9999 | tt | 0.65 to 1.35 | met | extracted |
 | threshold_spread | 0.02955 | ff_hot, worst of 3 | at most 0.0625 LSB | met | model, block runs extracted |
-| residue_agreement | 0.1171 | ff_hot, worst of 3 | at most 0.15 LSB | met | extracted |
+| residue_agreement | 0.117 | ff_hot, worst of 3 | at most 0.15 LSB | met | extracted |
 | model_sndr_two_samples | 60.44 | ss_cold sample 2, worst of 2 | at least 57 dB | met | model, block runs extracted |
 <!-- end of the results table -->
 
@@ -121,7 +123,8 @@ In that run the three corners read threshold_spread 0.0084, 0.0147 and 0.0295 LS
 The comparator decides a 20 uV input within 19.1 ns at ss_cold and takes 1.07 pJ a decision at tt, and its input capacitance is 23.7 fF at most.
 The Walden figure of merit is 31.9 fJ per step in native mode and 29.9 fJ in extended mode, from the analog power at tt and the model's ENOB at tt (doc/datasheet.rst).
 The planted faults are caught: the 1/4 LSB dither caps on the 1/8 LSB driver fail quarter_typical, a bridge of two units fails model_sndr_two_samples, a search that keeps a rejected shift fails logic_bench, and one unit's top plate on a bottom net fails lvs in signoff/dac.toml.
-comparator_noise, a stretch row, gave no value at tt and ss_cold in that run, because the frozen extracted core stopped in its first transient steps; the bench has carried `.option rshunt=1e14` since, and `signoff sim signoff/lepdithersar.toml comparator_noise --corner C` then read 89.0, 62.6 and 133.5 uV at tt, ss_cold and ff_hot (CI was not run again).
+comparator_noise, a stretch row, read 89.0, 62.6 and 133.5 uV at tt, ss_cold and ff_hot.
+first_sample read the second sample's code in the first (990 at +1.139 V, 33 at -1.139 V) at every corner and with typical devices at 1.62 V.
 
 ## Model
 
@@ -274,39 +277,42 @@ The converter fixture and the position runs carry `.options rshunt=1e14`, withou
 
 ### CI time
 
-`.ci/run` in a clean clone of commit 8d7f2ef on 8 cores (an empty HOME, 2026-12-25, one other simulation beside it for its first ten minutes) exited 0 after 62.9 minutes and 18,279 s of CPU (user and system time of .ci/run and its children), over the 30 minutes and 12,400 s it aims at, so both stand in signoff/pending.
-The four analog configurations ran side by side, two jobs each, in 4.1 minutes, and each gave SIGNOFF PASS; signoff/lepdithersar.toml gave SIGNOFF OPEN with the three rows of signoff/pending, in 58.7 minutes with five jobs and extended_carry's four runs side by side.
+`.ci/run` in a clean clone of commit df85882 on 8 cores (an empty HOME, 2026-12-26, nothing else running) exited 0 after 86.2 minutes and 25,793 s of CPU (user and system time of .ci/run and its children), over the 30 minutes and 12,400 s it aims at, so both stand in signoff/pending.
+The four analog configurations ran side by side, two jobs each, in 6.8 minutes, and each gave SIGNOFF PASS; signoff/lepdithersar.toml gave SIGNOFF OPEN with the three rows of signoff/pending, in 79.1 minutes with five jobs and extended_carry's four runs side by side.
 
 | Configuration | CPU (s) | Wall (s) |
 |---|---|---|
-| signoff/comparator.toml | 51 | 33 |
-| signoff/dac.toml | 470 | 246 |
-| signoff/nonoverlap.toml | 36 | 23 |
-| signoff/sampler.toml | 50 | 33 |
-| signoff/lepdithersar.toml | 17,661 | 3,520 |
+| signoff/comparator.toml | 77 | 48 |
+| signoff/dac.toml | 792 | 409 |
+| signoff/nonoverlap.toml | 68 | 40 |
+| signoff/sampler.toml | 95 | 61 |
+| signoff/lepdithersar.toml | 24,746 | 4,747 |
 
 The simulations of signoff/lepdithersar.toml were spent so (.ci/run's own table from that run, with its smallest lines merged):
 
 | Bench | Where | Runs | CPU (s) | Share |
 |---|---|---|---|---|
-| model position runs | 3 corners | 125 | 4,059 | 23.0 % |
-| supply_ripple (three runs a corner) | 3 corners | 3 | 3,716 | 21.1 % |
-| extended_carry (four runs) | tt | 1 | 2,854 | 16.2 % |
-| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 1,603 | 9.1 % |
-| extended_step | 3 corners | 3 | 1,458 | 8.3 % |
-| dc_codes | 3 corners | 3 | 1,203 | 6.8 % |
-| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 755 | 4.3 % |
-| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 699 | 4.0 % |
-| model (block runs and the model) | 3 corners, 10 samples | 13 | 665 | 3.8 % |
-| power | tt | 1 | 198 | 1.1 % |
-| flow | | 1 | 110 | 0.6 % |
-| comparator_delay, sampler_switch, track_leak, nonoverlap_timing, logic, comparator_noise, dac_coupling | | 15 | 168 | 1.0 % |
-| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 121 | 0.7 % |
-| all simulations | | | 17,609 | 100 % |
+| supply_ripple (three runs a corner) | 3 corners | 3 | 5,437 | 22.0 % |
+| model position runs | 3 corners | 125 | 5,095 | 20.6 % |
+| extended_carry (four runs) | tt | 1 | 3,548 | 14.4 % |
+| extended_step | 3 corners | 3 | 2,123 | 8.6 % |
+| model_agreement (block runs and one converter run a corner) | 3 corners | 3 | 1,930 | 7.8 % |
+| dc_codes | 3 corners | 3 | 1,868 | 7.6 % |
+| dither_weights | 3 corners, 24 samples, 2 settings | 29 | 1,129 | 4.6 % |
+| first_sample (two inputs) | 3 corners, tt at 1.62 V | 8 | 1,028 | 4.2 % |
+| model (block runs and the model) | 3 corners, 10 samples | 13 | 937 | 3.8 % |
+| plate_voltages | 3 corners, ff_hot at 1.62 V | 4 | 861 | 3.5 % |
+| power | tt | 1 | 234 | 0.9 % |
+| flow | | 1 | 130 | 0.5 % |
+| sampler_switch, comparator_delay, track_leak, nonoverlap_timing, logic, comparator_noise, dac_coupling | | 15 | 218 | 0.9 % |
+| faults: bridge_of_two_units (model, 2 samples), dither_quarter_on_eighth_driver (dither_weights, tt), search_keeps_shift (logic) | | 4 | 147 | 0.6 % |
+| all simulations | | | 24,685 | 100 % |
 
-Against the clean-clone run of commit 53a8bb1 on two cores (9,184 s in simulations, the DAC alone extracted), the converter runs and the position runs take about twice the CPU: 1.37 and 1.5 times from the extracted cells, and the rest because five to eight simulations shared the machine (dc_codes at tt once took 478 s beside eleven others and 204 s beside one).
+Every bench that the run of commit 8d7f2ef also ran took 1.14 to 1.61 times its CPU there (17,609 s in simulations then, 23,657 s now without first_sample).
+The reset change in between does not explain it: dc_codes at tt, run side by side on the otherwise idle machine from the trees before and after it, took 415 s and 420 s of ngspice CPU with the same codes, against 596 s inside this CI run.
+Against the clean-clone run of commit 53a8bb1 on two cores (9,184 s in simulations, the DAC alone extracted), the converter runs and the position runs take about twice the CPU or more: 1.37 and 1.5 times from the extracted cells, and the rest because five to eight simulations shared the machine (dc_codes at tt once took 478 s beside eleven others and 204 s beside one).
 The run was not repeated on two cores.
-The sign-off started extended_carry 38 minutes into its run, so the three cores that .ci/run holds for the carry's side-by-side runs stood idle until then, and it ended with the model's position runs, which go one after another.
+The sign-off started extended_carry 46 minutes into its run, so the three cores that .ci/run holds for the carry's side-by-side runs stood idle until then, and it ended with the model's position runs, which go one after another.
 
 The converter testbenches use KLU at reltol 5e-5, which gave every code of the sparse solver at reltol 1e-5 in dc_codes, extended_step and all three supply_ripple runs, and read every input of a reference run of extended_carry at ten times tighter tolerance at tt and ff_hot on the cured comparator, while reltol 1e-4 read 10 of 16 inputs off it (doc/failures.rst).
 The position runs use reltol 5e-6, vntol 1e-8 and abstol 1e-14, because a decision close to its threshold is decided by the solver at reltol 5e-5.
