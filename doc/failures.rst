@@ -56,10 +56,11 @@ First output sample after power-up off by 60 to 134 LSB
    No bench gave the sampler that sequence: the converter benches start from an operating point with the capacitor charged and discard frame 0, sampler_switch holds for three clocks before its first track, and the position runs start with one clock of hold.
    first_sample (vdda, vddd and vref ramped from 0 V in 1 us, rst_n released 1 ns after they arrive, the first rising edge 20 ns later) read first and second codes of 930 and 990 at +1.139 V and 94 and 33 at -1.139 V at ss_cold, and 858 and 990, 167 and 33 with typical devices at 1.62 V.
    Fix: reset holds track low, so the sampler holds and the capacitor charges while rst_n is low, and the first track starts at the first rising edge after the release and lasts two clocks.
-   first_sample then read 990 and 990, 33 and 33 at tt, ss_cold and ff_hot and with typical devices at 1.62 V, and the same codes at ss_cold with ten times tighter tolerance (reltol 5e-6, 314 s and 323 s of CPU against 140 s and 151 s), all on the extracted cells.
+   first_sample then read 990 and 990, 33 and 33 at tt, ss_cold and ff_hot and with typical devices at 1.62 V, and the same codes at ss_cold with ten times tighter tolerance (reltol 5e-6, 314 s and 323 s of CPU against 140 s and 151 s).
    A run at ss_cold with vref held at 1.2 V from the start and the first rising edge 0.43 us after the release read 791 and 990 before the fix, with the p-side gate at 1.19 V and bp9 at 1.18 V against vinp at 1.47 V as the first track ended.
    After the fix the same run read 990 and 990, and the capacitor held 1.565 V of 1.62 V at the release and was full 0.1 us later.
    Extended mode starts with the same first track. A copy of first_sample with mode high, run once at ss_cold outside CI, read first and second 13-bit codes of 7440 and 7923 at +1.139 V and 756 and 267 at -1.139 V before the fix, and 7923 and 7923, 267 and 267 after it.
+   Every run in this entry simulated the extracted cells.
 
 Extended mode
 -------------
